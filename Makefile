@@ -1,10 +1,9 @@
 CELLS := ota bank bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := $(CELLS:%=build/schematic/%.sch)
 CONFIG := signoff/azulowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics response plots test signoff check clean
+.PHONY: all netlist response plots test signoff check clean
 
 all: netlist
 
@@ -12,13 +11,6 @@ netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym tools/netlist.tcl
 	tclsh tools/netlist.tcl $* build/xschem
-
-# the sheets are drawn by tools/schematic; signoff holds xschem/ equal to these
-schematics: $(DRAWN)
-
-build/schematic/%.sch: tools/schematic/%.py tools/schematic/sheet.py
-	mkdir -p build/schematic
-	python3 tools/schematic/$*.py build/schematic
 
 # the trimmed response at typical
 response: netlist
@@ -31,7 +23,7 @@ plots: netlist
 test: netlist
 	python3 -m pytest -q -p no:cacheprovider tester tests
 
-signoff: netlist schematics
+signoff: netlist
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -15,13 +15,13 @@ rcode2 drive2 code2 1k
 rcode3 drive3 code3 1k
 rcode4 drive4 code4 1k
 
-* top driven, each bot held at vcm through its own ammeter
+* bottom plates driven, each top-plate side held at vcm through its own ammeter
 vtop top 0 dc {vcm} ac 1
 vbotc2 botc2 0 dc {vcm} ac 0
 vbotc1 botc1 0 dc {vcm} ac 0
 
 xc2 top botc2 code0 code1 code2 code3 code4 vdd 0 bank wu=7.2 lu=7.2 nl=3 nfix=86 wsw=6
-xc1 top botc1 code0 code1 code2 code3 code4 vdd 0 bank wu=20 lu=20 nl=30 nfix=863 wsw=6
+xc1 top botc1 code0 code1 code2 code3 code4 vdd 0 bank wu=20 lu=20 nl=15 nfix=431 wsw=6
 
 * probes into the largest bit nodes, idle (0 A) except in the leakage run
 iprobec2 0 xc2.bit4 dc 0 ac 0
@@ -45,7 +45,7 @@ foreach code 0 13 31
   echo "c1_code{$code}_pf = $&cap1"
 end
 
-* shunt at bot (virtual ground of a C2 bank), code 31
+* shunt at the top-plate side (virtual ground of a C2 bank), code 31
 alter vtop acmag = 0
 alter vbotc2 acmag = 1
 ac lin 1 1e6 1e6

@@ -1,357 +1,281 @@
-ota block bench
+azulowpass amplifier of each section with that section's own load, at the trimmed code
+.include spice/biquad1.spice
+.include spice/biquad2.spice
+.include spice/biquad3.spice
+.include spice/azulowpass.spice
+.include benches/channel.inc
+.include benches/wires.inc
+.param code=13
 
-* supplies, references and bias
-vdd1 vdd1 0 {vdd}
-vdd vdd 0 {vdd}
-vcm vcm 0 {0.55*vdd}
-i1 0 ib1 dc 20u
-i2 0 ib2 dc 20u
-i3 0 ib3 dc 20u
-i4 0 ib4 dc 20u
-i5 0 ib5 dc 20u
+* the channel, which the trim needs
+vsupply vdd 0 dc {vdd}
+ibench vdd ibias dc 20u
+vsigp srcp vcm dc 0 ac 0.5
+vsign srcn vcm dc 0 ac 0.5 180
 
-* junctions of the bank switches at each virtual ground, an estimate until the bank is drawn
-.param cjunction=0.2p
+* each fixture: an amplifier driven at its inputs (xa) and one driven at its
+* outputs (xb), each loaded by its own section's network and the next stage;
+* lb closes the loop at dc only, cb drives the inputs, and the network's
+* virtual grounds stay apart from the amplifier's inputs
+vdda vdda 0 {vdd}
+iba1 0 iba1 dc 20u
+iba2 0 iba2 dc 20u
+iba3 0 iba3 dc 20u
+ibb1 0 ibb1 dc 20u
+ibb2 0 ibb2 dc 20u
+ibb3 0 ibb3 dc 20u
+iba4 0 iba4 dc 20u
 
-* kit resistor and mim, read at this corner to emulate the trim on the filter capacitors
-vrt rt 0 dc 1
-xrt rt 0 0 sky130_fd_pr__res_high_po W=5.73 L=20 mult=1 m=1
-vct ct 0 dc 0 ac 1
-xct ct 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+* biquad1: the mixer's 100 ohm ahead of R1, biquad2's network behind
+xa1 ga1p ga1n oa1p oa1n oa1p oa1n vcm iba1 vdda 0 ota lz={biquad1_lz}
+xna1 ma1p ma1n oa1p oa1n na1p na1n code0 code1 code2 code3 code4 vdd 0 biquad1_network
+xla1 oa1p oa1n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad2_network
+rma1p ma1p vcm 100
+rma1n ma1n vcm 100
+xb1 gb1p gb1n ob1p ob1n ob1p ob1n vcm ibb1 vdd 0 ota lz={biquad1_lz}
+xnb1 mb1p mb1n ob1p ob1n nb1p nb1n code0 code1 code2 code3 code4 vdd 0 biquad1_network
+xlb1 ob1p ob1n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad2_network
+rmb1p mb1p vcm 100
+rmb1n mb1n vcm 100
 
-* open loop with biquad3's load: R2 to an ac ground at vcm, C2 through R3, 2.3 pF at the output
-* lb* close the loop at dc only and cb* drive the inputs
-x1 g1p g1n o1p o1n o1p o1n vcm ib1 vdd1 0 ota
-va1p a1p 0 dc 0 ac 0.5
-va1n a1n 0 dc 0 ac -0.5
-cb1p g1p a1p 1
-cb1n g1n a1n 1
-lb1p o1p g1n 1meg
-lb1n o1n g1p 1meg
-xr21p o1p vcm 0 sky130_fd_pr__res_high_po W=5.73 L=6.484 mult=1 m=1
-xr21n o1n vcm 0 sky130_fd_pr__res_high_po W=5.73 L=6.484 mult=1 m=1
-c21p o1p x1p 4.54p
-c21n o1n x1n 4.54p
-xr31p x1p vcm 0 sky130_fd_pr__res_high_po W=5.73 L=7.772 mult=1 m=1
-xr31n x1n vcm 0 sky130_fd_pr__res_high_po W=5.73 L=7.772 mult=1 m=1
-cj1p x1p 0 {cjunction}
-cj1n x1n 0 {cjunction}
-cl1p o1p 0 2.3p
-cl1n o1n 0 2.3p
-* test currents into o1 inside x1, reached by its flattened net names
-ij1a 0 x1.o1a dc 0 ac 0
-ij1b 0 x1.o1b dc 0 ac 0
+* biquad2: biquad3's network behind
+xa2 ga2p ga2n oa2p oa2n oa2p oa2n vcm iba2 vdd 0 ota lz={biquad2_lz}
+xna2 vcm vcm oa2p oa2n na2p na2n code0 code1 code2 code3 code4 vdd 0 biquad2_network
+xla2 oa2p oa2n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad3_network
+xb2 gb2p gb2n ob2p ob2n ob2p ob2n vcm ibb2 vdd 0 ota lz={biquad2_lz}
+xnb2 vcm vcm ob2p ob2n nb2p nb2n code0 code1 code2 code3 code4 vdd 0 biquad2_network
+xlb2 ob2p ob2n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad3_network
 
-* the same again, driven at the outputs to read the second stage's admittances
-x5 g5p g5n o5p o5n o5p o5n vcm ib5 vdd 0 ota
-cb5p g5p 0 1
-cb5n g5n 0 1
-lb5p o5p g5n 1meg
-lb5n o5n g5p 1meg
-xr25p o5p vcm 0 sky130_fd_pr__res_high_po W=5.73 L=6.484 mult=1 m=1
-xr25n o5n vcm 0 sky130_fd_pr__res_high_po W=5.73 L=6.484 mult=1 m=1
-c25p o5p x5p 4.54p
-c25n o5n x5n 4.54p
-xr35p x5p vcm 0 sky130_fd_pr__res_high_po W=5.73 L=7.772 mult=1 m=1
-xr35n x5n vcm 0 sky130_fd_pr__res_high_po W=5.73 L=7.772 mult=1 m=1
-cj5p x5p 0 {cjunction}
-cj5n x5n 0 {cjunction}
-cl5p o5p 0 2.3p
-cl5n o5n 0 2.3p
-io5p 0 o5p dc 0 ac 0
-io5n 0 o5n dc 0 ac 0
+* biquad3: the ADC behind
+xa3 ga3p ga3n oa3p oa3n oa3p oa3n vcm iba3 vdd 0 ota lz={biquad3_lz}
+xna3 vcm vcm oa3p oa3n na3p na3n code0 code1 code2 code3 code4 vdd 0 biquad3_network
+xb3 gb3p gb3n ob3p ob3n ob3p ob3n vcm ibb3 vdd 0 ota lz={biquad3_lz}
+xnb3 vcm vcm ob3p ob3n nb3p nb3n code0 code1 code2 code3 code4 vdd 0 biquad3_network
+cla3p oa3p 0 2.2p
+cla3n oa3n 0 2.2p
+clb3p ob3p 0 2.2p
+clb3n ob3n 0 2.2p
 
-* biquad3 around x2, broken at the outputs for the loop gain (vj* in series, ij* in shunt)
-x2 v2n v2p o2px o2nx o2px o2nx vcm2 ib2 vdd 0 ota
-vcm2 vcm2 vcm dc 0 ac 0
-vj2p o2py o2px dc 0 ac 0
-vj2n o2ny o2nx dc 0 ac 0
-ij2p 0 o2px dc 0 ac 0
-ij2n 0 o2nx dc 0 ac 0
-xr12p vcm a2p 0 sky130_fd_pr__res_high_po W=5.73 L=6.484 mult=1 m=1
-xr12n vcm a2n 0 sky130_fd_pr__res_high_po W=5.73 L=6.484 mult=1 m=1
-xr22p o2py a2p 0 sky130_fd_pr__res_high_po W=5.73 L=6.484 mult=1 m=1
-xr22n o2ny a2n 0 sky130_fd_pr__res_high_po W=5.73 L=6.484 mult=1 m=1
-xr32p a2p v2p 0 sky130_fd_pr__res_high_po W=5.73 L=7.772 mult=1 m=1
-xr32n a2n v2n 0 sky130_fd_pr__res_high_po W=5.73 L=7.772 mult=1 m=1
-c22p o2py v2p 4.54p
-c22n o2ny v2n 4.54p
-c12 a2p a2n 916p
-cj2p v2p 0 {cjunction}
-cj2n v2n 0 {cjunction}
-cl2p o2py 0 2.3p
-cl2n o2ny 0 2.3p
+* wiring, as in the channel
+cwa1p oa1p 0 160f
+cwa1n oa1n 0 160f
+cwb1p ob1p 0 160f
+cwb1n ob1n 0 160f
+cwa2p oa2p 0 160f
+cwa2n oa2n 0 160f
+cwb2p ob2p 0 160f
+cwb2n ob2n 0 160f
+cwna1p na1p 0 30f
+cwna1n na1n 0 30f
+cwnb1p nb1p 0 30f
+cwnb1n nb1n 0 30f
+cwna2p na2p 0 30f
+cwna2n na2n 0 30f
+cwnb2p nb2p 0 30f
+cwnb2n nb2n 0 30f
+cwna3p na3p 0 30f
+cwna3n na3n 0 30f
+cwnb3p nb3p 0 30f
+cwnb3n nb3n 0 30f
 
-* biquad1 around x3, the light load: R1 includes the mixer's 100 ohm, biquad2's R1 follows
-x3 v3n v3p o3px o3nx o3px o3nx vcm3 ib3 vdd 0 ota
-vcm3 vcm3 vcm dc 0 ac 0
-vj3p o3py o3px dc 0 ac 0
-vj3n o3ny o3nx dc 0 ac 0
-ij3p 0 o3px dc 0 ac 0
-ij3n 0 o3nx dc 0 ac 0
-xr13p vcm a3p 0 sky130_fd_pr__res_high_po W=5.73 L=4.330 mult=1 m=1
-xr13n vcm a3n 0 sky130_fd_pr__res_high_po W=5.73 L=4.330 mult=1 m=1
-xr23p o3py a3p 0 sky130_fd_pr__res_high_po W=5.73 L=43.68 mult=1 m=1
-xr23n o3ny a3n 0 sky130_fd_pr__res_high_po W=5.73 L=43.68 mult=1 m=1
-xr33p a3p v3p 0 sky130_fd_pr__res_high_po W=5.73 L=17.24 mult=1 m=1
-xr33n a3n v3n 0 sky130_fd_pr__res_high_po W=5.73 L=17.24 mult=1 m=1
-c23p o3py v3p 13.5p
-c23n o3ny v3n 13.5p
-c13 a3p a3n 170p
-cj3p v3p 0 {cjunction}
-cj3n v3n 0 {cjunction}
-xrn3p o3py vcm 0 sky130_fd_pr__res_high_po W=5.73 L=8.956 mult=1 m=1
-xrn3n o3ny vcm 0 sky130_fd_pr__res_high_po W=5.73 L=8.956 mult=1 m=1
-cl3p o3py 0 0.3p
-cl3n o3ny 0 0.3p
+* drives and dc paths
+va1p sa1p 0 dc 0 ac 0
+va1n sa1n 0 dc 0 ac 0
+va2p sa2p 0 dc 0 ac 0
+va2n sa2n 0 dc 0 ac 0
+va3p sa3p 0 dc 0 ac 0
+va3n sa3n 0 dc 0 ac 0
+cba1p ga1p sa1p 1
+cba1n ga1n sa1n 1
+cba2p ga2p sa2p 1
+cba2n ga2n sa2n 1
+cba3p ga3p sa3p 1
+cba3n ga3n sa3n 1
+lba1p oa1p ga1n 1meg
+lba1n oa1n ga1p 1meg
+lba2p oa2p ga2n 1meg
+lba2n oa2n ga2p 1meg
+lba3p oa3p ga3n 1meg
+lba3n oa3n ga3p 1meg
+cbb1p gb1p 0 1
+cbb1n gb1n 0 1
+cbb2p gb2p 0 1
+cbb2n gb2n 0 1
+cbb3p gb3p 0 1
+cbb3n gb3n 0 1
+lbb1p ob1p gb1n 1meg
+lbb1n ob1n gb1p 1meg
+lbb2p ob2p gb2n 1meg
+lbb2n ob2n gb2p 1meg
+lbb3p ob3p gb3n 1meg
+lbb3n ob3n gb3p 1meg
 
-* input-referred noise of the amplifier alone, so its load is noiseless
-x4 g4p g4n o4p o4n o4p o4n vcm ib4 vdd 0 ota
-va4 a4 0 dc 0 ac 1
+* test currents into the first-stage outputs of xa, reached by their
+* flattened names, and into the outputs of xb
+ija1a 0 xa1.o1a dc 0 ac 0
+ija1b 0 xa1.o1b dc 0 ac 0
+ija2a 0 xa2.o1a dc 0 ac 0
+ija2b 0 xa2.o1b dc 0 ac 0
+ija3a 0 xa3.o1a dc 0 ac 0
+ija3b 0 xa3.o1b dc 0 ac 0
+iob1p 0 ob1p dc 0 ac 0
+iob1n 0 ob1n dc 0 ac 0
+iob2p 0 ob2p dc 0 ac 0
+iob2n 0 ob2n dc 0 ac 0
+iob3p 0 ob3p dc 0 ac 0
+iob3n 0 ob3n dc 0 ac 0
+
+* input-referred noise of an amplifier alone: its load is the ADC's
+* capacitance only, so that no resistor of a network adds noise
+x4 g4p g4n o4p o4n o4p o4n vcm iba4 vdd 0 ota lz={biquad3_lz}
+va4 a4 0 dc 0 ac 0
 cb4p g4p a4 1
 cb4n g4n 0 1
 lb4p o4p g4n 1meg
 lb4n o4n g4p 1meg
-r24p o4p vcm 440 noisy=0
-r24n o4n vcm 440 noisy=0
-c24p o4p x4p 4.54p
-c24n o4n x4n 4.54p
-r34p x4p vcm 513 noisy=0
-r34n x4n vcm 513 noisy=0
-cj4p x4p 0 {cjunction}
-cj4n x4n 0 {cjunction}
-cl4p o4p 0 2.3p
-cl4n o4n 0 2.3p
+cl4p o4p 0 2.2p
+cl4n o4n 0 2.2p
 
 .control
-set noaskquit
+alter vsigp acmag = 0
+alter vsign acmag = 0
 
-* supply current and the corner's resistor and mim factors (1205.6 ohm and 1.818 pF at tt)
-* every meas goes to /dev/null, so that the log holds no name = value line but the figures
+* supply current of one amplifier, and the smallest margin to saturation in
+* the signal path of every fixture amplifier
 op
-set opplot = $curplot
-let idd_ma = -i(vdd1)*1e3
+let idd_ma = -i(vdda) * 1e3
 set s_idd = $&idd_ma
-let rf = -1/i(vrt)/1205.6
-ac lin 1 1e6 1e6
-set cfplot = $curplot
-let cf = mag(i(vct))/(2*pi*1e6)/1.818e-12
-let rf = {$opplot}.rf
+let margin = 10
+foreach k 1 2 3
+  foreach device xmn0 xmn1a xmn1b xmnca xmncb xmn6a xmn6b
+    let here = @m.xa{$k}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xa{$k}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    if here < margin
+      let margin = here
+      set s_where = "biquad$k $device"
+    end
+  end
+  foreach device xmp4 xmp3a xmp3b xmp5a xmp5b
+    let here = @m.xa{$k}.{$device}.msky130_fd_pr__pfet_01v8[vds] - @m.xa{$k}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+    if here < margin
+      let margin = here
+      set s_where = "biquad$k $device"
+    end
+  end
+  foreach device xmpca xmpcb
+    let here = @m.xa{$k}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xa{$k}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    if here < margin
+      let margin = here
+      set s_where = "biquad$k $device"
+    end
+  end
+end
+let margin_mv = margin * 1e3
+set s_sat = $&margin_mv
 
-* trimmed filter: every capacitor scaled so that R C is back at its nominal value
-let c2t3 = 4.54e-12/rf
-let c1t3 = 916e-12/rf
-let c2t1 = 13.5e-12/rf
-let c1t1 = 170e-12/rf
-alter c21p = $&c2t3
-alter c21n = $&c2t3
-alter c25p = $&c2t3
-alter c25n = $&c2t3
-alter c24p = $&c2t3
-alter c24n = $&c2t3
-alter c22p = $&c2t3
-alter c22n = $&c2t3
-alter c12 = $&c1t3
-alter c23p = $&c2t1
-alter c23n = $&c2t1
-alter c13 = $&c1t1
-
-* loaded open-loop gain
+* loaded open-loop gain of each section's amplifier
+alter va1p acmag = 0.5
+alter va1n acmag = -0.5
+alter va2p acmag = 0.5
+alter va2n acmag = -0.5
+alter va3p acmag = 0.5
+alter va3n acmag = -0.5
 ac dec 20 100 20e9
-let ag = (v(o1p)-v(o1n))/(v(g1p)-v(g1n))
-let agm = mag(ag)
-let agp = cph(ag)*180/pi
-meas ac ft when agm=1 fall=1 > /dev/null
-meas ac phft find agp at=ft > /dev/null
-meas ac a1k find agm at=1e3 > /dev/null
-let ft_mhz = ft/1e6
-let gain_db = 20*log10(a1k)
-let ol_pm_deg = 180 + phft
-set s_ft = $&ft_mhz
-set s_gain = $&gain_db
-set s_olpm = $&ol_pm_deg
+set gainplot = $curplot
+alter va1p acmag = 0
+alter va1n acmag = 0
+alter va2p acmag = 0
+alter va2n acmag = 0
+alter va3p acmag = 0
+alter va3n acmag = 0
 
-* second-stage zero and the output pole it cancels, from the two-port seen at o1 and the output
-* (currents injected at o1 in x1 and at the output in x5); the pole is read where it equals the frequency
-alter va1p ac = 0
-alter va1n ac = 0
-alter ij1a ac = 0.5
-alter ij1b ac = -0.5
-alter io5p ac = 0.5
-alter io5n ac = -0.5
+* second-stage zero and the output pole that it cancels, from the two-port
+* seen at o1 and at the output (currents into o1 of xa, into the output of
+* xb); the pole is read where it equals the frequency
+alter ija1a acmag = 0.5
+alter ija1b acmag = -0.5
+alter ija2a acmag = 0.5
+alter ija2b acmag = -0.5
+alter ija3a acmag = 0.5
+alter ija3b acmag = -0.5
+alter iob1p acmag = 0.5
+alter iob1n acmag = -0.5
+alter iob2p acmag = 0.5
+alter iob2n acmag = -0.5
+alter iob3p acmag = 0.5
+alter iob3n acmag = -0.5
 ac dec 40 100e6 4e9
-let z11 = v(x1.o1a)-v(x1.o1b)
-let z21 = v(o1p)-v(o1n)
-let z12 = v(x5.o1a)-v(x5.o1b)
-let z22 = v(o5p)-v(o5n)
-let det = z11*z22 - z12*z21
-let y11 = z22/det
-let y12 = -z12/det
-let y21 = -z21/det
-let y22 = z11/det
-let w = 2*pi*real(frequency)
-let gm2 = real(y21 - y12)
-let rz = real(-1/y12)
-let cc = -1/(w*imag(-1/y12))
-let g1 = real(y11 + y12)
-let c1 = imag(y11 + y12)/w
-let g2 = real(y22 + y12)
-let c2 = imag(y22 + y12)/w
-let zero = 1/(cc*(rz - 1/gm2))
-let pole = (g1*c2 + g2*c1 + cc*(g1 + g2 + gm2))/(c1*c2 + cc*(c1 + c2))
-let dpole = pole/(2*pi) - real(frequency)
-let ratio = zero/pole
-meas ac fpole when dpole=0 > /dev/null
-meas ac zero_pole_ratio find ratio at=fpole > /dev/null
-meas ac zrad find zero at=fpole > /dev/null
-let pole_mhz = fpole/1e6
-let zero_mhz = zrad/(2*pi*1e6)
-set s_zp = $&zero_pole_ratio
-set s_pole = $&pole_mhz
-set s_zero = $&zero_mhz
-alter ij1a ac = 0
-alter ij1b ac = 0
-alter io5p ac = 0
-alter io5n ac = 0
+set portplot = $curplot
 
-* loop gains of biquad3 (x2) and biquad1 (x3), broken at the outputs: voltage then current injection
-* state 1 is the trimmed filter, states 2 and 3 are codes 0 and 31 at this corner's mim
-set s_pmin = 1000
-set s_cmmin = 1000
-foreach state 1 2 3
-  if $state = 2
-    let c2 = 0.65*4.54e-12*{$cfplot}.cf
-    let c1 = 0.65*916e-12*{$cfplot}.cf
-    let c2b = 0.65*13.5e-12*{$cfplot}.cf
-    let c1b = 0.65*170e-12*{$cfplot}.cf
-  else
-    let c2 = 1.35*4.54e-12*{$cfplot}.cf
-    let c1 = 1.35*916e-12*{$cfplot}.cf
-    let c2b = 1.35*13.5e-12*{$cfplot}.cf
-    let c1b = 1.35*170e-12*{$cfplot}.cf
-  end
-  if $state > 1
-    alter c22p = $&c2
-    alter c22n = $&c2
-    alter c12 = $&c1
-    alter c23p = $&c2b
-    alter c23n = $&c2b
-    alter c13 = $&c1b
-  end
-  alter vj2p ac = 0.5
-  alter vj2n ac = -0.5
-  alter vj3p ac = 0.5
-  alter vj3n ac = -0.5
-  ac dec 20 1e3 20e9
-  set vplot = $curplot
-  let tv2 = -(v(o2px)-v(o2nx))/(v(o2py)-v(o2ny))
-  let tv3 = -(v(o3px)-v(o3nx))/(v(o3py)-v(o3ny))
-  alter vj2p ac = 0
-  alter vj2n ac = 0
-  alter vj3p ac = 0
-  alter vj3n ac = 0
-  alter ij2p ac = 0.5
-  alter ij2n ac = -0.5
-  alter ij3p ac = 0.5
-  alter ij3n ac = -0.5
-  ac dec 20 1e3 20e9
-  let iy2 = -(i(vj2p)-i(vj2n))
-  let iy3 = -(i(vj3p)-i(vj3n))
-  let ti2 = (1 - iy2)/iy2
-  let ti3 = (1 - iy3)/iy3
-  let t2 = ({$vplot}.tv2*ti2 - 1)/({$vplot}.tv2 + ti2 + 2)
-  let t3 = ({$vplot}.tv3*ti3 - 1)/({$vplot}.tv3 + ti3 + 2)
-  let t2m = mag(t2)
-  let t3m = mag(t3)
-  let t2p = cph(t2)*180/pi
-  let t3p = cph(t3)*180/pi
-  meas ac fc2 when t2m=1 fall=1 > /dev/null
-  meas ac ph2 find t2p at=fc2 > /dev/null
-  meas ac fc3 when t3m=1 fall=1 > /dev/null
-  meas ac ph3 find t3p at=fc3 > /dev/null
-  let pm2 = 180 + ph2
-  let pm3 = 180 + ph3
-  if pm2 < $s_pmin
-    set s_pmin = $&pm2
-  end
-  if pm3 < $s_pmin
-    set s_pmin = $&pm3
-  end
-  if $state = 1
-    meas ac t2dc find t2m at=1e3 > /dev/null
-    meas ac t3dc find t3m at=1e3 > /dev/null
-    meas ac t23m find t2m at=3e6 > /dev/null
-    let loop_dc_db = 20*log10(min(t2dc, t3dc))
-    let loop_3m_db = 20*log10(t23m)
-    set s_pm = $&pm2
-    set s_ldc = $&loop_dc_db
-    set s_l3m = $&loop_3m_db
-  end
-  alter ij2p ac = 0
-  alter ij2n ac = 0
-  alter ij3p ac = 0
-  alter ij3n ac = 0
+foreach k 1 2 3
+  setplot $gainplot
+  let ag = (v(oa{$k}p) - v(oa{$k}n)) / (v(ga{$k}p) - v(ga{$k}n))
+  let agm = mag(ag)
+  let agp = cph(ag) * 180 / pi
+  meas ac ft when agm=1 fall=1 > /dev/null
+  meas ac phft find agp at=ft > /dev/null
+  meas ac a1k find agm at=1e3 > /dev/null
+  let ft_mhz = ft / 1e6
+  let gain_db = 20 * log10(a1k)
+  let ol_pm_deg = 180 + phft
+  set s_gain = $&gain_db
+  set s_ft = $&ft_mhz
+  set s_pm = $&ol_pm_deg
 
-  * common-mode loop, read from each amplifier's own vcm pin: the error amplifier compares cms
-  * with vcm, so its loop gain is cms/(vcm - cms) with a unit signal at the pin; the local
-  * first-stage loop through the MP5 replicas stays closed in this reading
-  alter vcm2 ac = 1
-  alter vcm3 ac = 1
-  ac dec 20 1e3 20e9
-  let c2c = v(x2.cms)/(1 - v(x2.cms))
-  let c3c = v(x3.cms)/(1 - v(x3.cms))
-  let c2m = mag(c2c)
-  let c3m = mag(c3c)
-  let c2p = cph(c2c)*180/pi
-  let c3p = cph(c3c)*180/pi
-  meas ac fk2 when c2m=1 fall=1 > /dev/null
-  meas ac pk2 find c2p at=fk2 > /dev/null
-  meas ac fk3 when c3m=1 fall=1 > /dev/null
-  meas ac pk3 find c3p at=fk3 > /dev/null
-  let cm2 = 180 + pk2
-  let cm3 = 180 + pk3
-  if cm2 < $s_cmmin
-    set s_cmmin = $&cm2
-  end
-  if cm3 < $s_cmmin
-    set s_cmmin = $&cm3
-  end
-  if $state = 1
-    set s_cmpm = $&cm2
-  end
-  alter vcm2 ac = 0
-  alter vcm3 ac = 0
+  setplot $portplot
+  let z11 = v(xa{$k}.o1a) - v(xa{$k}.o1b)
+  let z21 = v(oa{$k}p) - v(oa{$k}n)
+  let z12 = v(xb{$k}.o1a) - v(xb{$k}.o1b)
+  let z22 = v(ob{$k}p) - v(ob{$k}n)
+  let det = z11 * z22 - z12 * z21
+  let y11 = z22 / det
+  let y12 = -z12 / det
+  let y21 = -z21 / det
+  let y22 = z11 / det
+  let w = 2 * pi * real(frequency)
+  let gm2 = real(y21 - y12)
+  let rz = real(-1 / y12)
+  let cc = -1 / (w * imag(-1 / y12))
+  let g1 = real(y11 + y12)
+  let c1 = imag(y11 + y12) / w
+  let g2 = real(y22 + y12)
+  let c2 = imag(y22 + y12) / w
+  let zero = 1 / (cc * (rz - 1 / gm2))
+  let pole = (g1 * c2 + g2 * c1 + cc * (g1 + g2 + gm2)) / (c1 * c2 + cc * (c1 + c2))
+  let dpole = pole / (2 * pi) - real(frequency)
+  let ratio = zero / pole
+  meas ac fpole when dpole=0 > /dev/null
+  meas ac ratio_at find ratio at=fpole > /dev/null
+  meas ac zrad find zero at=fpole > /dev/null
+  let pole_mhz = fpole / 1e6
+  let zero_mhz = zrad / (2 * pi * 1e6)
+
+  echo "gain_db = $s_gain"
+  echo "ft_mhz = $s_ft"
+  echo "ol_pm_deg = $s_pm"
+  echo "zero_pole_ratio = $&ratio_at"
+  echo "note: biquad$k amplifier: gain $s_gain dB, f_t $s_ft MHz, zero $&zero_mhz MHz, pole $&pole_mhz MHz"
 end
 
-* input-referred noise per side, all of the amplifier and without the vbp resistors of the pfet gates
-noise v(o4p,o4n) va4 dec 10 1e3 10e6 1
+* input-referred noise per side, all of the amplifier and without the bias
+* resistors of the pfet gates
+alter va4 acmag = 1
+noise v(o4p, o4n) va4 dec 10 1e3 10e6 1
 setplot previous
-let gain = onoise_spectrum/inoise_spectrum
-let rbn = sqrt(onoise_r.x4.xrba.rbody*onoise_r.x4.xrba.rbody + onoise_r.x4.xrba.rhead*onoise_r.x4.xrba.rhead + onoise_r.x4.xrbb.rbody*onoise_r.x4.xrbb.rbody + onoise_r.x4.xrbb.rhead*onoise_r.x4.xrbb.rhead)/gain
-let side = inoise_spectrum/sqrt(2)*1e9
-let amp = sqrt(inoise_spectrum*inoise_spectrum - rbn*rbn)/sqrt(2)*1e9
+let gain = onoise_spectrum / inoise_spectrum
+let rbn = sqrt(onoise_r.x4.xrba.rbody^2 + onoise_r.x4.xrba.rhead^2 + onoise_r.x4.xrbb.rbody^2 + onoise_r.x4.xrbb.rhead^2) / gain
+let side = inoise_spectrum / sqrt(2) * 1e9
+let amp = sqrt(inoise_spectrum^2 - rbn^2) / sqrt(2) * 1e9
 let n10k = side[10]
 let n1m = side[30]
 let a10k = amp[10]
 let a1m = amp[30]
 
-echo idd_ma = $s_idd
-echo gain_db = $s_gain
-echo ft_mhz = $s_ft
-echo ol_pm_deg = $s_olpm
-echo zero_pole_ratio = $s_zp
-echo zero_mhz = $s_zero
-echo pole_mhz = $s_pole
-echo pm_deg = $s_pm
-echo pm_min_deg = $s_pmin
-echo cm_pm_deg = $s_cmpm
-echo cm_pm_min_deg = $s_cmmin
-echo loop_dc_db = $s_ldc
-echo loop_3m_db = $s_l3m
-echo noise_nv = $&n10k
-echo noise_1m_nv = $&n1m
-echo noise_amp_nv = $&a10k
-echo noise_amp_1m_nv = $&a1m
+echo "idd_ma = $s_idd"
+echo "saturation_margin_mv = $s_sat"
+echo "note: smallest margin to saturation in $s_where"
+echo "noise_nv = $&n10k"
+echo "noise_1m_nv = $&n1m"
+echo "noise_amp_nv = $&a10k"
+echo "noise_amp_1m_nv = $&a1m"
 .endc
-
 .end

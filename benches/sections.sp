@@ -4,6 +4,7 @@ azulowpass pole frequency and Q of each section in the channel, code 13
 .include spice/biquad3.spice
 .include spice/azulowpass.spice
 .include benches/channel.inc
+.include benches/wires.inc
 .param code=13
 
 vsupply vdd 0 dc {vdd}

@@ -2,9 +2,25 @@ azulowpass loop stability of each biquad, at the trimmed code and at codes 0 and
 .include spice/biquad1.spice
 .include spice/biquad2.spice
 .include spice/biquad3.spice
-.include spice/azulowpass.spice
 .include benches/channel.inc
+.include benches/wires.inc
 .param code=13
+
+* the bench's own top in place of spice/azulowpass.spice: the product's top
+* with a 0 V probe between each amplifier's outputs and its network's outputs,
+* and the same instance and net names, so that the wiring estimates land alike
+.subckt azulowpass inp inn outp outn code0 code1 code2 code3 code4 ibias vcm vdd vss
+xbias ibias ib1 ib2 ib3 vcm vdd vss bias
+xbiquad1 inp inn s1p s1n o1p o1n code0 code1 code2 code3 code4 vcm ib1 vdd vss biquad1
+xbiquad2 s1p s1n s2p s2n o2p o2n code0 code1 code2 code3 code4 vcm ib2 vdd vss biquad2
+xbiquad3 s2p s2n outn outp o3p o3n code0 code1 code2 code3 code4 vcm ib3 vdd vss biquad3
+vloop1p o1p s1p dc 0
+vloop1n o1n s1n dc 0
+vloop2p o2p s2p dc 0
+vloop2n o2n s2n dc 0
+vloop3p o3p outn dc 0
+vloop3n o3n outp dc 0
+.ends azulowpass
 
 vsupply vdd 0 dc {vdd}
 ibench vdd ibias dc 20u
@@ -12,8 +28,8 @@ ibench vdd ibias dc 20u
 vsigp srcp vcm dc 0 ac 0.5
 vsign srcn vcm dc 0 ac 0.5 180
 
-* current injection at each biquad's outputs, on the network side of its loop
-* probe; biquad3 is taken crossed at the top level
+* current injection at each network's outputs, beyond its probe; biquad3 is
+* taken crossed at the top level
 iinj1p 0 xdut.s1p dc 0 ac 0
 iinj1n 0 xdut.s1n dc 0 ac 0
 iinj2p 0 xdut.s2p dc 0 ac 0
@@ -46,10 +62,10 @@ foreach code -1 0 31
       set yp = outn
       set yn = outp
     end
-    set xp = xdut.xbiquad{$section}.otap
-    set xn = xdut.xbiquad{$section}.otan
-    set probep = v.xdut.xbiquad{$section}.vloopp
-    set proben = v.xdut.xbiquad{$section}.vloopn
+    set xp = xdut.o{$section}p
+    set xn = xdut.o{$section}n
+    set probep = v.xdut.vloop{$section}p
+    set proben = v.xdut.vloop{$section}n
     foreach phase 180 0
       if $phase = 180
         set mode = dm

@@ -3,8 +3,8 @@
 
 Prints, for each biquad, the capacitor banks in unit cells and the three
 resistors with their res_high_po geometry. The spice/biquadN.spice files carry
-these values by hand; rerun this after any change of targets or of the
-pre-distortion table below.
+these values by hand, and tests/test_sections.py holds them to this script;
+rerun it after any change of targets or of the pre-distortion table below.
 
     python3 design/sections.py
 """
@@ -17,10 +17,11 @@ ORDER = 6
 TRIM_CODE = 13
 
 # per-section gain, units per LSB of the C2 and C1 banks, and the part of R1
-# that lies outside the chip (the mixer's 100 ohm in biquad1)
+# that lies outside the chip (the mixer's 100 ohm in biquad1); each C1 is two
+# half banks of opposite orientation, so its LSB is even
 SECTIONS = (
-    {"name": "biquad1", "gain": 8.0, "c2_lsb": 3, "c1_lsb": 5, "source": 100.0},
-    {"name": "biquad2", "gain": 1.0, "c2_lsb": 3, "c1_lsb": 7, "source": 0.0},
+    {"name": "biquad1", "gain": 8.0, "c2_lsb": 3, "c1_lsb": 4, "source": 100.0},
+    {"name": "biquad2", "gain": 1.0, "c2_lsb": 3, "c1_lsb": 6, "source": 0.0},
     {"name": "biquad3", "gain": 1.0, "c2_lsb": 1, "c1_lsb": 30, "source": 0.0},
 )
 
@@ -98,28 +99,47 @@ def res_length_um(ohm, temp=27.0):
     return body / sheet * weff - 0.247
 
 
-def main():
+def design():
+    """Bank units and resistor lengths of every section, in the order of SECTIONS."""
     u2 = mim_farad(C2_UNIT_UM)
     u1 = mim_farad(C1_UNIT_UM)
-    print(f"C2 unit {C2_UNIT_UM} um: {u2 * 1e15:.1f} fF   C1 unit {C1_UNIT_UM} um: {u1 * 1e15:.1f} fF")
+    values = []
     for section, (f0, q) in zip(SECTIONS, chebyshev_sections()):
         f_scale, q_scale = PREDISTORT[section["name"]]
         gain = section["gain"]
         c2_fix = round(FIXED_PER_LSB * section["c2_lsb"])
-        c1_fix = round(FIXED_PER_LSB * section["c1_lsb"])
+        c1_half_fix = round(FIXED_PER_LSB * section["c1_lsb"] / 2)
         c2 = (c2_fix + TRIM_CODE * section["c2_lsb"]) * u2
-        c1_float = (c1_fix + TRIM_CODE * section["c1_lsb"]) * u1
+        c1_float = (2 * c1_half_fix + TRIM_CODE * section["c1_lsb"]) * u1
         c1_ground = 2 * c1_float
-        margin = c1_ground / c2 / (4 * q * q * (1 + gain))
         r1, r2, r3 = mfb_resistors(f0 * f_scale, q * q_scale, gain, c1_ground, c2)
-        print(f"\n{section['name']}: f0 {f0 / 1e6:.4f} MHz  Q {q:.4f}  gain {gain:g}"
-              f"  (designed for f0 x{f_scale:.4f}, Q x{q_scale:.4f})")
-        print(f"  C2 bank: nl {section['c2_lsb']}, nfix {c2_fix}, {c2 * 1e12:.3f} pF at code {TRIM_CODE}")
-        print(f"  C1 bank: nl {section['c1_lsb']}, nfix {c1_fix}, {c1_float * 1e12:.1f} pF floating at code {TRIM_CODE}")
-        print(f"  C1/C2 against 4Q^2(1+G): {margin:.3f}")
-        print(f"  f_b = 1/(2 pi R3 C2): {1 / (2 * math.pi * r3 * c2) / 1e6:.1f} MHz")
-        for label, ohm in (("R1", r1 - section["source"]), ("R2", r2), ("R3", r3)):
-            print(f"  {label} {ohm:8.1f} ohm  w={RES_WIDTH_UM} l={res_length_um(ohm):.3f}")
+        values.append({
+            **section, "f0": f0, "q": q, "f_scale": f_scale, "q_scale": q_scale,
+            "c2_nl": section["c2_lsb"], "c2_nfix": c2_fix, "c2": c2,
+            "c1_half_nl": section["c1_lsb"] // 2, "c1_half_nfix": c1_half_fix, "c1_float": c1_float,
+            "margin": c1_ground / c2 / (4 * q * q * (1 + gain)),
+            "f_b": 1 / (2 * math.pi * r3 * c2),
+            "r1": r1 - section["source"], "r2": r2, "r3": r3,
+            "l1": round(res_length_um(r1 - section["source"]), 3),
+            "l2": round(res_length_um(r2), 3),
+            "l3": round(res_length_um(r3), 3),
+        })
+    return values
+
+
+def main():
+    print(f"C2 unit {C2_UNIT_UM} um: {mim_farad(C2_UNIT_UM) * 1e15:.1f} fF   "
+          f"C1 unit {C1_UNIT_UM} um: {mim_farad(C1_UNIT_UM) * 1e15:.1f} fF")
+    for v in design():
+        print(f"\n{v['name']}: f0 {v['f0'] / 1e6:.4f} MHz  Q {v['q']:.4f}  gain {v['gain']:g}"
+              f"  (designed for f0 x{v['f_scale']:.4f}, Q x{v['q_scale']:.4f})")
+        print(f"  C2 bank: nl {v['c2_nl']}, nfix {v['c2_nfix']}, {v['c2'] * 1e12:.3f} pF at code {TRIM_CODE}")
+        print(f"  C1 half banks: nl {v['c1_half_nl']}, nfix {v['c1_half_nfix']} each,"
+              f" {v['c1_float'] * 1e12:.1f} pF floating at code {TRIM_CODE}")
+        print(f"  C1/C2 against 4Q^2(1+G): {v['margin']:.3f}")
+        print(f"  f_b = 1/(2 pi R3 C2): {v['f_b'] / 1e6:.1f} MHz")
+        for label in ("1", "2", "3"):
+            print(f"  R{label} {v['r' + label]:8.1f} ohm  w={RES_WIDTH_UM} l={v['l' + label]:.3f}")
 
 
 if __name__ == "__main__":

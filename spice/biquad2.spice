@@ -1,37 +1,38 @@
 * biquad2: multiple-feedback low-pass, gain 1, Q 1.81, f0 2.79 MHz
 * values from design/sections.py
 
-.subckt biquad2 inp inn outp outn code0 code1 code2 code3 code4 vcm ibias vdd vss
+* Miller resistor length of this section's amplifier, which places the zero
+* on the output pole with this section's load (ota bench)
+.param biquad2_lz = 0.51
 
+.subckt biquad2 inp inn outp outn otap otan code0 code1 code2 code3 code4 vcm ibias vdd vss
+xnetwork inp inn outp outn gp gn code0 code1 code2 code3 code4 vdd vss biquad2_network
+* the p-side virtual ground drives the inverting input; the amplifier's
+* outputs leave on otap and otan, and it senses the common mode on the network
+* side (outp, outn), so that a bench can open both loops between the two pairs
+xota gn gp otap otan outp outn vcm ibias vdd vss ota lz={biquad2_lz}
+.ends biquad2
+
+* resistors and capacitor banks around the amplifier
+.subckt biquad2_network inp inn outp outn gp gn code0 code1 code2 code3 code4 vdd vss
 * input resistors
-xr1p inp ap vss sky130_fd_pr__res_high_po w=5.73 l=8.721
-xr1n inn an vss sky130_fd_pr__res_high_po w=5.73 l=8.721
+xr1p inp ap vss sky130_fd_pr__res_high_po w=5.73 l=11.604
+xr1n inn an vss sky130_fd_pr__res_high_po w=5.73 l=11.604
 
 * feedback resistors
-xr2p outp ap vss sky130_fd_pr__res_high_po w=5.73 l=8.721
-xr2n outn an vss sky130_fd_pr__res_high_po w=5.73 l=8.721
+xr2p outp ap vss sky130_fd_pr__res_high_po w=5.73 l=11.604
+xr2n outn an vss sky130_fd_pr__res_high_po w=5.73 l=11.604
 
 * node A to the virtual ground
-xr3p ap gp vss sky130_fd_pr__res_high_po w=5.73 l=14.164
-xr3n an gn vss sky130_fd_pr__res_high_po w=5.73 l=14.164
+xr3p ap gp vss sky130_fd_pr__res_high_po w=5.73 l=12.722
+xr3n an gn vss sky130_fd_pr__res_high_po w=5.73 l=12.722
 
-* C1 floating between the A nodes, C2 from each output to its virtual ground
-xc1 ap an code0 code1 code2 code3 code4 vdd vss bank wu=20 lu=20 nl=7 nfix=201 wsw=6
+* C1 floating between the A nodes as two half banks of opposite orientation,
+* so that bottom plates and switch junctions load both A nodes alike
+xc1p ap an code0 code1 code2 code3 code4 vdd vss bank wu=20 lu=20 nl=3 nfix=86 wsw=6
+xc1n an ap code0 code1 code2 code3 code4 vdd vss bank wu=20 lu=20 nl=3 nfix=86 wsw=6
+
+* C2 from each output (bottom plates) to its virtual ground (top plates)
 xc2p outp gp code0 code1 code2 code3 code4 vdd vss bank wu=7.2 lu=7.2 nl=3 nfix=86 wsw=6
 xc2n outn gn code0 code1 code2 code3 code4 vdd vss bank wu=7.2 lu=7.2 nl=3 nfix=86 wsw=6
-
-* the p-side virtual ground drives the inverting input
-xota gn gp otap otan outp outn vcm ibias vdd vss ota
-
-* loop probes: 0 V, so a wire everywhere but in the stability bench; the
-* OTA senses its output common mode beyond them, so they break both loops
-vloopp otap outp dc 0
-vloopn otan outn dc 0
-
-* estimated wiring
-cwgp gp vss 30f
-cwgn gn vss 30f
-cwop outp vss 60f
-cwon outn vss 60f
-
-.ends biquad2
+.ends biquad2_network

@@ -23,8 +23,8 @@ L 4 80 60 80 100 {}
 L 4 0 -100 0 -60 {}
 L 4 -100 40 -60 40 {}
 L 4 100 40 140 40 {}
-B 5 -142.5 -22.5 -137.5 -17.5 {name=top dir=inout}
-B 5 137.5 -22.5 142.5 -17.5 {name=bot dir=inout}
+B 5 -142.5 -22.5 -137.5 -17.5 {name=bottom dir=inout}
+B 5 137.5 -22.5 142.5 -17.5 {name=top dir=inout}
 B 5 -82.5 97.5 -77.5 102.5 {name=code0 dir=in}
 B 5 -42.5 97.5 -37.5 102.5 {name=code1 dir=in}
 B 5 -2.5 97.5 2.5 102.5 {name=code2 dir=in}
@@ -32,8 +32,8 @@ B 5 37.5 97.5 42.5 102.5 {name=code3 dir=in}
 B 5 77.5 97.5 82.5 102.5 {name=code4 dir=in}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 137.5 37.5 142.5 42.5 {name=vss dir=inout}
-T {top} -135 -35 0 0 0.2 0.2 {}
-T {bot} 110 -35 0 0 0.2 0.2 {}
+T {bottom} -135 -35 0 0 0.2 0.2 {}
+T {top} 135 -35 0 1 0.2 0.2 {}
 T {vdd} 5 -95 0 0 0.2 0.2 {}
 T {vss} 115 25 0 0 0.2 0.2 {}
 T {@symname} -95 15 0 0 0.25 0.25 {}
