@@ -54,3 +54,21 @@ def test_parse_fails_on_missing_network(tmp_path, monkeypatch):
     (tmp_path / "spice" / "biquad9.spice").write_text(".subckt biquad9 a b\n.ends\n")
     with pytest.raises(AssertionError):
         network("biquad9")
+
+
+def test_bench_excess_follows_banks():
+    """The per-unit MIM excess that benches/wires.inc puts on biquad1 and biquad2
+    must count the units of each bank as the netlists hold them."""
+    text = (ROOT / "benches" / "wires.inc").read_text()
+    counts = {}
+    for name, _, units in re.findall(r"^(cx\S+) (\S+ \S+) \{(\d+)\*c[12]_unit_excess\}", text, re.M):
+        counts[name] = int(units)
+    for design in sections.design()[:2]:
+        index = design["name"][-1]
+        for bank, nfix, nl in (("1p", design["c1_half_nfix"], design["c1_half_nl"]),
+                               ("1n", design["c1_half_nfix"], design["c1_half_nl"]),
+                               ("2p", design["c2_nfix"], design["c2_nl"]),
+                               ("2n", design["c2_nfix"], design["c2_nl"])):
+            assert counts[f"cx{index}{bank}f"] == nfix
+            for bit in range(5):
+                assert counts[f"cx{index}{bank}{bit}"] == nl * 2 ** bit

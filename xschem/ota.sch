@@ -1003,8 +1003,8 @@ T {mirror} 990 1010 0 1 0.2 0.2 {}
 T {diode load} 1250 1010 0 0 0.2 0.2 {}
 T {L 1 for offset} 880 1190 0 0 0.2 0.2 {}
 T {L 1 for offset} 1360 1190 0 1 0.2 0.2 {}
-T {4 uA tail} 1140 1410 0 0 0.2 0.2 {}
-T {60 k each: loop gm / 6} 850 1290 0 0 0.2 0.2 {}
+T {6 uA tail} 1140 1410 0 0 0.2 0.2 {}
+T {10 k each: loop gm / 2} 850 1290 0 0 0.2 0.2 {}
 T {16 pF: dominant pole} 840 1140 0 0 0.2 0.2 {}
 T {0.1 pF} 1420 1140 0 0 0.2 0.2 {}
 T {72 k: 20x largest R2} 1580 1140 0 0 0.2 0.2 {}
@@ -1395,7 +1395,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1340 0 0 {name=MNE
-W=2
+W=3
 L=0.5
 nf=1
 mult=1
@@ -1409,13 +1409,13 @@ model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1000 1230 0 0 {name=RSEB
 W=0.35
-L=65.02
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1240 1230 0 1 {name=RSEA
 W=0.35
-L=65.02
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
