@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/azulowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist response plots test signoff check clean
+.PHONY: all netlist response plots crossings test signoff check clean
 
 all: netlist
 
@@ -19,6 +19,18 @@ response: netlist
 # datasheet curves and code table into doc/
 plots: netlist
 	signoff sim $(CONFIG) curves --corner tt --samples 0
+
+# each block's bench once at the crossings of the supply, temperature and
+# process ranges that the locked corners leave out; the record goes to doc/
+CROSSINGS := ss_low_cold,ss_cold_high,ff_hot_low,ff_high_hot_low,ff_nom_hot_low
+crossings: netlist
+	mkdir -p build
+	status=0; \
+	signoff sim design/crossings/crossings.toml ota bank bias response stability hd3 \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	{ echo "Written by make crossings on commit $$(git rev-parse --short HEAD); signoff sim exited $$status."; \
+	  echo "Each line below is as signoff sim printed it."; echo; \
+	  cat build/crossings.log; } > doc/crossings.txt
 
 test: netlist
 	python3 -m pytest -q -p no:cacheprovider tester tests

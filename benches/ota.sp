@@ -13,17 +13,14 @@ ibench vdd ibias dc 20u
 vsigp srcp vcm dc 0 ac 0.5
 vsign srcn vcm dc 0 ac 0.5 180
 
-* each fixture: an amplifier driven at its inputs (xa) and one driven at its
-* outputs (xb), each loaded by its own section's network and the next stage;
-* lb closes the loop at dc only, cb drives the inputs, and the network's
-* virtual grounds stay apart from the amplifier's inputs
+* each fixture: an amplifier loaded by its own section's network and the next
+* stage, driven in turn at its inputs, at its first-stage outputs and at its
+* outputs; lb closes the loop at dc only, cb drives the inputs, and the
+* network's virtual grounds stay apart from the amplifier's inputs
 vdda vdda 0 {vdd}
 iba1 0 iba1 dc 20u
 iba2 0 iba2 dc 20u
 iba3 0 iba3 dc 20u
-ibb1 0 ibb1 dc 20u
-ibb2 0 ibb2 dc 20u
-ibb3 0 ibb3 dc 20u
 iba4 0 iba4 dc 20u
 
 * biquad1: the mixer's 100 ohm ahead of R1, biquad2's network behind
@@ -32,51 +29,29 @@ xna1 ma1p ma1n oa1p oa1n na1p na1n code0 code1 code2 code3 code4 vdd 0 biquad1_n
 xla1 oa1p oa1n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad2_network
 rma1p ma1p vcm 100
 rma1n ma1n vcm 100
-xb1 gb1p gb1n ob1p ob1n ob1p ob1n vcm ibb1 vdd 0 ota lz={biquad1_lz}
-xnb1 mb1p mb1n ob1p ob1n nb1p nb1n code0 code1 code2 code3 code4 vdd 0 biquad1_network
-xlb1 ob1p ob1n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad2_network
-rmb1p mb1p vcm 100
-rmb1n mb1n vcm 100
 
 * biquad2: biquad3's network behind
 xa2 ga2p ga2n oa2p oa2n oa2p oa2n vcm iba2 vdd 0 ota lz={biquad2_lz}
 xna2 vcm vcm oa2p oa2n na2p na2n code0 code1 code2 code3 code4 vdd 0 biquad2_network
 xla2 oa2p oa2n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad3_network
-xb2 gb2p gb2n ob2p ob2n ob2p ob2n vcm ibb2 vdd 0 ota lz={biquad2_lz}
-xnb2 vcm vcm ob2p ob2n nb2p nb2n code0 code1 code2 code3 code4 vdd 0 biquad2_network
-xlb2 ob2p ob2n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad3_network
 
 * biquad3: the ADC behind
 xa3 ga3p ga3n oa3p oa3n oa3p oa3n vcm iba3 vdd 0 ota lz={biquad3_lz}
 xna3 vcm vcm oa3p oa3n na3p na3n code0 code1 code2 code3 code4 vdd 0 biquad3_network
-xb3 gb3p gb3n ob3p ob3n ob3p ob3n vcm ibb3 vdd 0 ota lz={biquad3_lz}
-xnb3 vcm vcm ob3p ob3n nb3p nb3n code0 code1 code2 code3 code4 vdd 0 biquad3_network
 cla3p oa3p 0 2.2p
 cla3n oa3n 0 2.2p
-clb3p ob3p 0 2.2p
-clb3n ob3n 0 2.2p
 
 * wiring, as in the channel
 cwa1p oa1p 0 160f
 cwa1n oa1n 0 160f
-cwb1p ob1p 0 160f
-cwb1n ob1n 0 160f
 cwa2p oa2p 0 160f
 cwa2n oa2n 0 160f
-cwb2p ob2p 0 160f
-cwb2n ob2n 0 160f
 cwna1p na1p 0 30f
 cwna1n na1n 0 30f
-cwnb1p nb1p 0 30f
-cwnb1n nb1n 0 30f
 cwna2p na2p 0 30f
 cwna2n na2n 0 30f
-cwnb2p nb2p 0 30f
-cwnb2n nb2n 0 30f
 cwna3p na3p 0 30f
 cwna3n na3n 0 30f
-cwnb3p nb3p 0 30f
-cwnb3n nb3n 0 30f
 
 * drives and dc paths
 va1p sa1p 0 dc 0 ac 0
@@ -97,33 +72,21 @@ lba2p oa2p ga2n 1meg
 lba2n oa2n ga2p 1meg
 lba3p oa3p ga3n 1meg
 lba3n oa3n ga3p 1meg
-cbb1p gb1p 0 1
-cbb1n gb1n 0 1
-cbb2p gb2p 0 1
-cbb2n gb2n 0 1
-cbb3p gb3p 0 1
-cbb3n gb3n 0 1
-lbb1p ob1p gb1n 1meg
-lbb1n ob1n gb1p 1meg
-lbb2p ob2p gb2n 1meg
-lbb2n ob2n gb2p 1meg
-lbb3p ob3p gb3n 1meg
-lbb3n ob3n gb3p 1meg
 
-* test currents into the first-stage outputs of xa, reached by their
-* flattened names, and into the outputs of xb
-ija1a 0 xa1.o1a dc 0 ac 0
-ija1b 0 xa1.o1b dc 0 ac 0
-ija2a 0 xa2.o1a dc 0 ac 0
-ija2b 0 xa2.o1b dc 0 ac 0
-ija3a 0 xa3.o1a dc 0 ac 0
-ija3b 0 xa3.o1b dc 0 ac 0
-iob1p 0 ob1p dc 0 ac 0
-iob1n 0 ob1n dc 0 ac 0
-iob2p 0 ob2p dc 0 ac 0
-iob2n 0 ob2n dc 0 ac 0
-iob3p 0 ob3p dc 0 ac 0
-iob3n 0 ob3n dc 0 ac 0
+* test currents into the first-stage outputs, reached by their flattened
+* names, and into the outputs
+ij1a 0 xa1.o1a dc 0 ac 0
+ij1b 0 xa1.o1b dc 0 ac 0
+ij2a 0 xa2.o1a dc 0 ac 0
+ij2b 0 xa2.o1b dc 0 ac 0
+ij3a 0 xa3.o1a dc 0 ac 0
+ij3b 0 xa3.o1b dc 0 ac 0
+io1p 0 oa1p dc 0 ac 0
+io1n 0 oa1n dc 0 ac 0
+io2p 0 oa2p dc 0 ac 0
+io2n 0 oa2n dc 0 ac 0
+io3p 0 oa3p dc 0 ac 0
+io3n 0 oa3n dc 0 ac 0
 
 * input-referred noise of an amplifier alone: its load is the ADC's
 * capacitance only, so that no resistor of a network adds noise
@@ -173,38 +136,38 @@ let margin_mv = margin * 1e3
 set s_sat = $&margin_mv
 
 * loaded open-loop gain of each section's amplifier
-alter va1p acmag = 0.5
-alter va1n acmag = -0.5
-alter va2p acmag = 0.5
-alter va2n acmag = -0.5
-alter va3p acmag = 0.5
-alter va3n acmag = -0.5
+foreach k 1 2 3
+  alter va{$k}p acmag = 0.5
+  alter va{$k}n acmag = -0.5
+end
 ac dec 20 100 20e9
 set gainplot = $curplot
-alter va1p acmag = 0
-alter va1n acmag = 0
-alter va2p acmag = 0
-alter va2n acmag = 0
-alter va3p acmag = 0
-alter va3n acmag = 0
+foreach k 1 2 3
+  alter va{$k}p acmag = 0
+  alter va{$k}n acmag = 0
+end
 
 * second-stage zero and the output pole that it cancels, from the two-port
-* seen at o1 and at the output (currents into o1 of xa, into the output of
-* xb); the pole is read where it equals the frequency
-alter ija1a acmag = 0.5
-alter ija1b acmag = -0.5
-alter ija2a acmag = 0.5
-alter ija2b acmag = -0.5
-alter ija3a acmag = 0.5
-alter ija3b acmag = -0.5
-alter iob1p acmag = 0.5
-alter iob1n acmag = -0.5
-alter iob2p acmag = 0.5
-alter iob2n acmag = -0.5
-alter iob3p acmag = 0.5
-alter iob3n acmag = -0.5
+* seen at o1 and at the output: one run with currents into o1, one with
+* currents into the output; the pole is read where it equals the frequency
+foreach k 1 2 3
+  alter ij{$k}a acmag = 0.5
+  alter ij{$k}b acmag = -0.5
+end
 ac dec 40 100e6 4e9
-set portplot = $curplot
+set o1plot = $curplot
+foreach k 1 2 3
+  alter ij{$k}a acmag = 0
+  alter ij{$k}b acmag = 0
+  alter io{$k}p acmag = 0.5
+  alter io{$k}n acmag = -0.5
+end
+ac dec 40 100e6 4e9
+set outplot = $curplot
+foreach k 1 2 3
+  alter io{$k}p acmag = 0
+  alter io{$k}n acmag = 0
+end
 
 foreach k 1 2 3
   setplot $gainplot
@@ -221,11 +184,14 @@ foreach k 1 2 3
   set s_ft = $&ft_mhz
   set s_pm = $&ol_pm_deg
 
-  setplot $portplot
+  setplot $outplot
+  let z12 = v(xa{$k}.o1a) - v(xa{$k}.o1b)
+  let z22 = v(oa{$k}p) - v(oa{$k}n)
+  setplot $o1plot
   let z11 = v(xa{$k}.o1a) - v(xa{$k}.o1b)
   let z21 = v(oa{$k}p) - v(oa{$k}n)
-  let z12 = v(xb{$k}.o1a) - v(xb{$k}.o1b)
-  let z22 = v(ob{$k}p) - v(ob{$k}n)
+  let z12 = {$outplot}.z12
+  let z22 = {$outplot}.z22
   let det = z11 * z22 - z12 * z21
   let y11 = z22 / det
   let y12 = -z12 / det
