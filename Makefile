@@ -12,6 +12,13 @@ netlist: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/%.sym tools/netlist.tcl
 	tclsh tools/netlist.tcl $* build/xschem
 
+# biquad3's schematic under its own name, which the sections bench sets
+# beside the drawn biquad3
+build/biquad3/biquad3_schematic.spice: spice/biquad3.spice
+	mkdir -p build/biquad3
+	sed -e 's/^\.subckt biquad3 /.subckt biquad3_schematic /' -e 's/^\.ends biquad3$$/.ends biquad3_schematic/' \
+	    -e '/^\.subckt biquad3_network/,$$d' -e '/^\.param/d' $< > $@
+
 # the trimmed response at typical
 response: netlist
 	signoff sim $(CONFIG) response --corner tt --samples 0
@@ -32,10 +39,10 @@ crossings: netlist
 	  echo "Each line below is as signoff sim printed it."; echo; \
 	  cat build/crossings.log; } > doc/crossings.txt
 
-test: netlist
+test: netlist build/biquad3/biquad3_schematic.spice
 	python3 -m pytest -q -p no:cacheprovider tester tests
 
-signoff: netlist
+signoff: netlist build/biquad3/biquad3_schematic.spice
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -7,10 +7,46 @@ azulowpass pole frequency and Q of each section in the channel, code 13
 .include benches/wires.inc
 .param code=13
 
+.include build/biquad3/biquad3_schematic.spice
+
 vsupply vdd 0 dc {vdd}
 ibench vdd ibias dc 20u
 vsigp srcp vcm dc 0 ac 0.5
 vsign srcn vcm dc 0 ac 0.5 180
+
+* biquad3's schematic beside the channel's biquad3, fed by the same biquad2,
+* with the loads that the schematic sections carry: the per-unit MIM excess,
+* the estimated wiring and the ADC; like the channel's, its outputs are crossed
+xref3 xdut.s2p xdut.s2n refn refp refn refp code0 code1 code2 code3 code4 vcm ibref vdd 0 biquad3_schematic
+ibref vdd ibref dc 20u
+crefp refp 0 2.26p
+crefn refn 0 2.26p
+cwrefgp xref3.gp 0 30f
+cwrefgn xref3.gn 0 30f
+cx31pf xref3.xnetwork.an xref3.xnetwork.ap {431*c1_unit_excess}
+cx31p0 xref3.xnetwork.xc1p.bit0 xref3.xnetwork.ap {15*c1_unit_excess}
+cx31p1 xref3.xnetwork.xc1p.bit1 xref3.xnetwork.ap {30*c1_unit_excess}
+cx31p2 xref3.xnetwork.xc1p.bit2 xref3.xnetwork.ap {60*c1_unit_excess}
+cx31p3 xref3.xnetwork.xc1p.bit3 xref3.xnetwork.ap {120*c1_unit_excess}
+cx31p4 xref3.xnetwork.xc1p.bit4 xref3.xnetwork.ap {240*c1_unit_excess}
+cx31nf xref3.xnetwork.ap xref3.xnetwork.an {431*c1_unit_excess}
+cx31n0 xref3.xnetwork.xc1n.bit0 xref3.xnetwork.an {15*c1_unit_excess}
+cx31n1 xref3.xnetwork.xc1n.bit1 xref3.xnetwork.an {30*c1_unit_excess}
+cx31n2 xref3.xnetwork.xc1n.bit2 xref3.xnetwork.an {60*c1_unit_excess}
+cx31n3 xref3.xnetwork.xc1n.bit3 xref3.xnetwork.an {120*c1_unit_excess}
+cx31n4 xref3.xnetwork.xc1n.bit4 xref3.xnetwork.an {240*c1_unit_excess}
+cx32pf xref3.gp refn {29*c2_unit_excess}
+cx32p0 xref3.xnetwork.xc2p.bit0 refn {1*c2_unit_excess}
+cx32p1 xref3.xnetwork.xc2p.bit1 refn {2*c2_unit_excess}
+cx32p2 xref3.xnetwork.xc2p.bit2 refn {4*c2_unit_excess}
+cx32p3 xref3.xnetwork.xc2p.bit3 refn {8*c2_unit_excess}
+cx32p4 xref3.xnetwork.xc2p.bit4 refn {16*c2_unit_excess}
+cx32nf xref3.gn refp {29*c2_unit_excess}
+cx32n0 xref3.xnetwork.xc2n.bit0 refp {1*c2_unit_excess}
+cx32n1 xref3.xnetwork.xc2n.bit1 refp {2*c2_unit_excess}
+cx32n2 xref3.xnetwork.xc2n.bit2 refp {4*c2_unit_excess}
+cx32n3 xref3.xnetwork.xc2n.bit3 refp {8*c2_unit_excess}
+cx32n4 xref3.xnetwork.xc2n.bit4 refp {16*c2_unit_excess}
 
 .control
 ac dec 50 100k 6meg
@@ -18,6 +54,7 @@ let in = v(srcp) - v(srcn)
 let section1 = (v(xdut.s1p) - v(xdut.s1n)) / in
 let section2 = (v(xdut.s2p) - v(xdut.s2n)) / (v(xdut.s1p) - v(xdut.s1n))
 let section3 = (v(outp) - v(outn)) / (v(xdut.s2p) - v(xdut.s2n))
-wrdata sections.txt real(section1) imag(section1) real(section2) imag(section2) real(section3) imag(section3)
+let reference3 = (v(refp) - v(refn)) / (v(xdut.s2p) - v(xdut.s2n))
+wrdata sections.txt real(section1) imag(section1) real(section2) imag(section2) real(section3) imag(section3) real(reference3) imag(reference3)
 .endc
 .end

@@ -119,17 +119,21 @@ def second_order(frequency, f0, q, gain):
     return gain / (1 + s / q + s * s)
 
 
-def write_sections(path, shifts):
+def write_sections(path, shifts, reference=(1.0, 1.0, 1)):
+    """The three sections with the given shifts of f0 and Q, then biquad3's
+    schematic beside them, shifted by reference."""
     frequency = numpy.logspace(5, math.log10(6e6), 89)
     columns = []
-    for (f0, q), (f_scale, q_scale, gain) in zip(sections.chebyshev_sections(), shifts):
+    designs = sections.chebyshev_sections()
+    for (f0, q), (f_scale, q_scale, gain) in zip([*designs, designs[2]], [*shifts, reference]):
         response = second_order(frequency, f0 * f_scale, q * q_scale, gain)
         columns += [frequency, response.real, frequency, response.imag]
     numpy.savetxt(path, numpy.column_stack(columns))
 
 
 def test_section_fit_known(tmp_path):
-    write_sections(tmp_path / "sections.txt", [(0.99, 1.02, -8), (1.0, 0.95, -1), (1.03, 1.0, 1)])
+    write_sections(tmp_path / "sections.txt", [(0.99, 1.02, -8), (1.0, 0.95, -1), (1.03, 1.0, 1)],
+                   reference=(1.01, 1.0, 1))
     done = run("design/fit_sections.py", env={"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr
     assert figure(done.stdout, "section1_f0_error_pct") == pytest.approx(-1.0, abs=0.01)
@@ -138,6 +142,15 @@ def test_section_fit_known(tmp_path):
     assert figure(done.stdout, "section2_q_error_pct") == pytest.approx(-5.0, abs=0.01)
     assert figure(done.stdout, "section3_f0_error_pct") == pytest.approx(3.0, abs=0.01)
     assert figure(done.stdout, "section3_q_error_pct") == pytest.approx(0.0, abs=0.01)
+    assert figure(done.stdout, "biquad3_f0_shift_pct") == pytest.approx(100 * (1.03 / 1.01 - 1), abs=0.01)
+
+
+def test_biquad3_shift_both_orders(tmp_path):
+    for section, reference, expected in ((0.995, 1.0, -0.5), (1.0, 0.995, 0.5025)):
+        write_sections(tmp_path / "sections.txt", [(1, 1, -8), (1, 1, -1), (section, 1, 1)],
+                       reference=(reference, 1, 1))
+        done = run("design/fit_sections.py", env={"SIGNOFF_DIR": str(tmp_path)})
+        assert figure(done.stdout, "biquad3_f0_shift_pct") == pytest.approx(expected, abs=0.005)
 
 
 def test_section_fit_gain_sign():
@@ -146,7 +159,7 @@ def test_section_fit_gain_sign():
     assert (f0, q, gain) == pytest.approx((1.4e6, 0.68, -8), rel=1e-6)
 
 
-@pytest.mark.parametrize("text", [None, "1 2 3\n4 5 6\n", "1e5 oops\n" * 20])
+@pytest.mark.parametrize("text", [None, "1 2 3\n4 5 6\n", "1e5 oops\n" * 20, "1 2 3 4 5 6 7 8 9 10 11 12\n" * 20])
 def test_section_fit_bad_input(tmp_path, text):
     if text is not None:
         (tmp_path / "sections.txt").write_text(text)
@@ -159,7 +172,7 @@ def test_section_fit_not_a_low_pass(tmp_path):
     frequency = numpy.logspace(5, math.log10(6e6), 89)
     flat = numpy.ones_like(frequency)
     columns = []
-    for _ in range(3):
+    for _ in range(4):
         columns += [frequency, flat, frequency, 0 * flat]
     numpy.savetxt(tmp_path / "sections.txt", numpy.column_stack(columns))
     done = run("design/fit_sections.py", env={"SIGNOFF_DIR": str(tmp_path)})
