@@ -106,6 +106,79 @@ Sense taken ahead of the loop probes
    ran entirely inside the OTA. The OTA now takes its output common mode
    from its own pins senp and senn, tied beyond the probes in each biquad.
 
+Common-mode crossover moved by mismatch
+   The common-mode loop gain of biquads 2 and 3 lay near 0 dB from 2 to
+   10 MHz, so mismatch moved the crossover between 1.9 and 10.9 MHz and five
+   of six samples at ss_cold fell under 45 degrees. Two paths share the loop:
+   the error amplifier through the tail, and the network's own positive path
+   (output common mode through C2 and R2 to the inputs, and through the tails'
+   output resistance to o1), which the replica loop holds to about -7 dB in
+   the MHz range. The error amplifier's transconductance is now lowered by
+   10 kohm of source degeneration on a 6 uA tail, so the loop crosses once
+   near 1 to 2 MHz with 94 to 114 degrees at ss_cold (``stability``
+   bench) and 102 degrees or more in six mismatch samples there
+   (``stability_cm_mismatch``).
+
+Degeneration too strong for HD3
+   With 60 kohm on a 4 uA tail the loop crossed near 0.4 MHz and every sample
+   held, but the second harmonic at 2 MHz met the network's positive path
+   unopposed and HD3 at ss_cold and 1.62 V fell from -61.9 to -48.5 dBc
+   (``hd3`` bench). 45 kohm on the 10 uA tail also left the tail nfet in
+   triode at ss_cold (its drain 59 mV above ground). 10 kohm on 6 uA gives
+   -57.3 dBc there.
+
+Isolating the direct pull-ups did not help
+   A 100 kohm resistor between cmo and the gates of MPJA and MPJB, meant to
+   take their 2.2 pF off the replica loop, gave a resonance near 6 MHz and a
+   second crossover with 5 to 11 degrees at ss_cold. It was not kept.
+   Doubling the diode MPD with MNRM and MPG moved the common-mode response by
+   less than 1 dB.
+
+Cascode headroom at the fast and hot corner
+   The pfet cascodes had 19 mV to saturation at ff_hot, because the output
+   pfet's source-gate voltage, which sets o1, falls to 0.83 V there while the
+   stack above o1 (tail, pair and cascode) needs about 0.75 V. The cascodes
+   were doubled in width (MPCA 480 um, MNCA 188 um), the tail's headroom was
+   lowered from 0.32 to 0.27 V (RVA 7.5 kohm), the level shifts were
+   rebalanced (RCP 9.75 kohm, RCN 10.8 kohm) and the output pfets went to
+   300 um, which raises o1 at ss_cold. Every signal-path device now has at
+   least 105 mV at the five corners (``ota`` bench, ``ota_saturation``).
+
+Level shifts against the resistor corner
+   The cascode and tail levels are a 20 uA copy of the bench current times a
+   res_high_po, so they move by +14 and -15% with the resistor corner, about
+   40 to 65 mV, while the bench current does not. At the crossed corners
+   where the passives go against the transistors the margin falls to 8 mV
+   (pfet cascode, ff with res and cap high, 1.62 V, 85 C) and 66 mV (nfet
+   pair, ss with res and cap low, -40 C). Widening the pfet cascode again
+   (960 um) moved its own replica level and gained nothing (``make
+   crossings`` and the runs recorded in ``doc/crossings.txt``). A level that
+   holds over the resistor corner needs a bias current referred to a
+   res_high_po, which the bias cell does not have; the misses are listed in
+   ``signoff/pending``.
+
+Zero left below the pole in biquads 1 and 2
+   With the Miller resistor set for biquad3's load, the zero sat at 0.48 to
+   0.54 of the output pole with biquad1's and biquad2's lighter loads. The
+   Miller resistor's length is now a parameter of the amplifier set in each
+   biquad (0.60, 0.51 and 1.34 um), which gives 0.89 to 1.07 in all three
+   sections at the five corners (``ota`` bench, each section's own load at
+   the trimmed code).
+
+Loop gain at 3 MHz
+   Biquad3's loop gain at 3 MHz stays 13 to 19 dB against the 20 dB that was
+   planned for HD3 (``stability`` bench). Halving the Miller capacitor
+   (2.5 to 1.5 pF) added 3.9 dB but left 43 degrees of margin at ss_hot.
+   Two amplifiers in parallel in biquad3, each with half the Miller
+   capacitor, added 1.4 dB. With the first attempt (the Miller-compensated
+   amplifier itself), these are the three attempts behind the row's listing.
+   HD3 meets -50 dBc at every corner without it.
+
+Sense resistors below twenty times R2
+   Biquad1's feedback resistor rose to 3.46 kohm when its C1 went to an even
+   LSB, which left the 60 kohm sense resistors at 17 times R2. They are now
+   72 kohm.
+
 Bias cell
 ---------
 
@@ -150,6 +223,13 @@ Q pre-distortion against the MFB bound
    from 0.9 to 0.37 ns at tt) and biquad3's C1 LSB from 27 to 30 units, which
    leaves 17% of margin after pre-distortion.
 
+Lopsided C1 banks
+   Every C1 bank had all its bottom plates on one A node and every switch on
+   the other, which put about 9 pF of bottom-plate capacitance on biquad3's
+   ap alone. Each C1 is now two half banks of opposite orientation, which
+   needs an even LSB: biquad1 went from 5 to 4 units and biquad2 from 7 to 6
+   (C1/C2 at 1.20 and 1.15 times the multiple-feedback bound).
+
 Testbenches
 -----------
 
@@ -173,3 +253,15 @@ Bench measures read as figures
    ngspice prints each ``meas`` result as ``name = value``, which signoff
    reads as a figure. Block benches send those lines to ``/dev/null`` or give
    them names that no row uses.
+
+Stale loads in the OTA bench
+   The OTA bench carried copies of biquad3's first-cut resistors and C1
+   (about 10% light) after the section values had moved. It now builds each
+   fixture from the biquad netlists' own networks at the trimmed code, and
+   ``tests/test_sections.py`` holds the netlists to ``design/sections.py``.
+
+Slow operating point with the fixtures
+   With two fixture amplifiers per section and their networks, every
+   operating point of the OTA bench needed dynamic gmin stepping of about
+   660 iterations, 14 s each at tt. One fixture per section, driven in turn
+   at its inputs, at o1 and at its outputs, halves that.
