@@ -2,6 +2,7 @@ CELLS := ota bank bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/azulowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all netlist response plots crossings test signoff check clean
 
