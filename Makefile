@@ -3,8 +3,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/azulowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist response plots crossings test signoff check clean
+.PRECIOUS: build/layout/%.gds
+
+.PHONY: all netlist layout extract loads response plots crossings test signoff check clean
 
 all: netlist
 
@@ -12,6 +15,33 @@ netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym tools/netlist.tcl
 	tclsh tools/netlist.tcl $* build/xschem
+
+# drawn biquad3; LAYOUT_CELL=ota draws the amplifier alone
+layout: build/layout/biquad3.gds
+
+extract: build/layout/biquad3.spice
+
+build/layout/%.gds: layout/biquad3.tcl
+	mkdir -p build/layout
+	LAYOUT_CELL=$* $(MAGIC) layout/biquad3.tcl
+
+# merged extraction for simulation; extract.tcl must run in an empty folder
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl
+	rm -rf build/layout/extract-$*
+	mkdir -p build/layout/extract-$*
+	cd build/layout/extract-$* && LAYOUT_CELL=$* $(MAGIC) ../../../layout/extract.tcl
+
+# wiring loads of the schematic sections, from the drawn section's extraction;
+# signoff holds benches/layout_loads.inc equal to this
+loads: build/layout/loads.inc
+
+build/layout/loads.inc: build/layout/biquad3.spice build/xschem/ota.spice tools/layout_loads.py
+	python3 tools/layout_loads.py build/layout/biquad3.spice build/xschem/ota.spice $@
+
+# the drawn section's schematic for LVS: its netlist with its leaf cells
+build/biquad3/biquad3.spice: spice/biquad3.spice build/xschem/ota.spice build/xschem/bank.spice
+	mkdir -p build/biquad3
+	cat $^ > $@
 
 # biquad3's schematic under its own name, which the sections bench sets
 # beside the drawn biquad3
@@ -31,7 +61,7 @@ plots: netlist
 # each block's bench once at the crossings of the supply, temperature and
 # process ranges that the locked corners leave out; the record goes to doc/
 CROSSINGS := ss_low_cold,ss_cold_high,ff_hot_low,ff_high_hot_low,ff_nom_hot_low
-crossings: netlist
+crossings: netlist layout extract build/biquad3/biquad3.spice build/biquad3/biquad3_schematic.spice
 	mkdir -p build
 	status=0; \
 	signoff sim design/crossings/crossings.toml ota bank bias response stability hd3 \
@@ -43,7 +73,7 @@ crossings: netlist
 test: netlist build/biquad3/biquad3_schematic.spice
 	python3 -m pytest -q -p no:cacheprovider tester tests
 
-signoff: netlist build/biquad3/biquad3_schematic.spice
+signoff: netlist layout extract loads build/biquad3/biquad3.spice build/biquad3/biquad3_schematic.spice
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -15,14 +15,18 @@ vsigp srcp vcm dc 0 ac 0.5
 vsign srcn vcm dc 0 ac 0.5 180
 
 * biquad3's schematic beside the channel's biquad3, fed by the same biquad2,
-* with the loads that the schematic sections carry: the per-unit MIM excess,
-* the estimated wiring and the ADC; like the channel's, its outputs are crossed
+* with the loads that the schematic sections carry (wiring, C1 bottom plates,
+* the amplifier's inner wiring and the per-unit MIM excess) and the ADC; like
+* the channel's, its outputs are crossed
 xref3 xdut.s2p xdut.s2n refn refp refn refp code0 code1 code2 code3 code4 vcm ibref vdd 0 biquad3_schematic
 ibref vdd ibref dc 20u
-crefp refp 0 2.26p
-crefn refn 0 2.26p
-cwrefgp xref3.gp 0 30f
-cwrefgn xref3.gn 0 30f
+crefp refp 0 {2.2p + output_wiring + amplifier_output_wiring}
+crefn refn 0 {2.2p + output_wiring + amplifier_output_wiring}
+cwrefgp xref3.gp 0 {vground_wiring}
+cwrefgn xref3.gn 0 {vground_wiring}
+cwrefap xref3.xnetwork.ap 0 {896*c1_unit_substrate}
+cwrefan xref3.xnetwork.an 0 {896*c1_unit_substrate}
+xwref xref3.xota.cmo xref3.xota.cmr xref3.xota.cms xref3.xota.cza xref3.xota.czb xref3.xota.dna xref3.xota.dnb xref3.xota.dpa xref3.xota.dpb xref3.xota.e1 xref3.xota.ed xref3.xota.g6a xref3.xota.g6b xref3.xota.gpa xref3.xota.gpb xref3.xota.nb6a xref3.xota.nb6b xref3.xota.nba xref3.xota.nbb xref3.xota.o1a xref3.xota.o1b xref3.xota.om xref3.xota.pb xref3.xota.sbb xref3.xota.se xref3.xota.sea xref3.xota.seb xref3.xota.sn xref3.xota.sp xref3.xota.ssr xref3.xota.sxa xref3.xota.sxb xref3.xota.vbp xref3.xota.vcn xref3.xota.vcp xref3.xota.vnx xref3.xota.vpv xref3.xota.vpx xref3.xota.vst xref3.xota.vtap ota_wiring
 cx31pf xref3.xnetwork.an xref3.xnetwork.ap {431*c1_unit_excess}
 cx31p0 xref3.xnetwork.xc1p.bit0 xref3.xnetwork.ap {15*c1_unit_excess}
 cx31p1 xref3.xnetwork.xc1p.bit1 xref3.xnetwork.ap {30*c1_unit_excess}

@@ -1,5 +1,7 @@
-* estimated wiring of the schematic parts of the channel; biquad3 brings its
-* own from its layout extraction
+* wiring of the schematic parts of the channel: biquad1 and biquad2 carry
+* what the extraction of the drawn biquad3 gives for the same nets, and
+* biquad3 brings its own
+.include benches/layout_loads.inc
 
 * between the sections and to the output pins
 cws1p xdut.s1p 0 100f
@@ -10,23 +12,16 @@ cwoutp outp 0 200f
 cwoutn outn 0 200f
 cwvcm vcm 0 300f
 
-* inside biquad1 and biquad2: virtual grounds and outputs
-cw1gp xdut.xbiquad1.gp 0 30f
-cw1gn xdut.xbiquad1.gn 0 30f
-cw2gp xdut.xbiquad2.gp 0 30f
-cw2gn xdut.xbiquad2.gn 0 30f
-cw1op xdut.s1p 0 60f
-cw1on xdut.s1n 0 60f
-cw2op xdut.s2p 0 60f
-cw2on xdut.s2n 0 60f
+* biquad1: virtual grounds, outputs with the amplifier's, C1 bottom plates
+cw1gp xdut.xbiquad1.gp 0 {vground_wiring}
+cw1gn xdut.xbiquad1.gn 0 {vground_wiring}
+cw1op xdut.s1p 0 {output_wiring + amplifier_output_wiring}
+cw1on xdut.s1n 0 {output_wiring + amplifier_output_wiring}
+cw1ap xdut.xbiquad1.xnetwork.ap 0 {120*c1_unit_substrate}
+cw1an xdut.xbiquad1.xnetwork.an 0 {120*c1_unit_substrate}
+xw1 xdut.xbiquad1.xota.cmo xdut.xbiquad1.xota.cmr xdut.xbiquad1.xota.cms xdut.xbiquad1.xota.cza xdut.xbiquad1.xota.czb xdut.xbiquad1.xota.dna xdut.xbiquad1.xota.dnb xdut.xbiquad1.xota.dpa xdut.xbiquad1.xota.dpb xdut.xbiquad1.xota.e1 xdut.xbiquad1.xota.ed xdut.xbiquad1.xota.g6a xdut.xbiquad1.xota.g6b xdut.xbiquad1.xota.gpa xdut.xbiquad1.xota.gpb xdut.xbiquad1.xota.nb6a xdut.xbiquad1.xota.nb6b xdut.xbiquad1.xota.nba xdut.xbiquad1.xota.nbb xdut.xbiquad1.xota.o1a xdut.xbiquad1.xota.o1b xdut.xbiquad1.xota.om xdut.xbiquad1.xota.pb xdut.xbiquad1.xota.sbb xdut.xbiquad1.xota.se xdut.xbiquad1.xota.sea xdut.xbiquad1.xota.seb xdut.xbiquad1.xota.sn xdut.xbiquad1.xota.sp xdut.xbiquad1.xota.ssr xdut.xbiquad1.xota.sxa xdut.xbiquad1.xota.sxb xdut.xbiquad1.xota.vbp xdut.xbiquad1.xota.vcn xdut.xbiquad1.xota.vcp xdut.xbiquad1.xota.vnx xdut.xbiquad1.xota.vpv xdut.xbiquad1.xota.vpx xdut.xbiquad1.xota.vst xdut.xbiquad1.xota.vtap ota_wiring
 
-* plate-to-plate excess of the drawn MIM units (top-plate contact strip and
-* straps), per unit, as biquad3's extraction gives it; the schematic sections
-* carry the same, so that a shift common to all sections is trimmed out
-.param c1_unit_excess = 4.4f
-.param c2_unit_excess = 1.4f
-
-* biquad1
+* biquad1: plate-to-plate excess of each MIM unit
 cx11pf xdut.xbiquad1.xnetwork.an xdut.xbiquad1.xnetwork.ap {58*c1_unit_excess}
 cx11p0 xdut.xbiquad1.xnetwork.xc1p.bit0 xdut.xbiquad1.xnetwork.ap {2*c1_unit_excess}
 cx11p1 xdut.xbiquad1.xnetwork.xc1p.bit1 xdut.xbiquad1.xnetwork.ap {4*c1_unit_excess}
@@ -52,7 +47,16 @@ cx12n2 xdut.xbiquad1.xnetwork.xc2n.bit2 xdut.s1n {12*c2_unit_excess}
 cx12n3 xdut.xbiquad1.xnetwork.xc2n.bit3 xdut.s1n {24*c2_unit_excess}
 cx12n4 xdut.xbiquad1.xnetwork.xc2n.bit4 xdut.s1n {48*c2_unit_excess}
 
-* biquad2
+* biquad2: virtual grounds, outputs with the amplifier's, C1 bottom plates
+cw2gp xdut.xbiquad2.gp 0 {vground_wiring}
+cw2gn xdut.xbiquad2.gn 0 {vground_wiring}
+cw2op xdut.s2p 0 {output_wiring + amplifier_output_wiring}
+cw2on xdut.s2n 0 {output_wiring + amplifier_output_wiring}
+cw2ap xdut.xbiquad2.xnetwork.ap 0 {179*c1_unit_substrate}
+cw2an xdut.xbiquad2.xnetwork.an 0 {179*c1_unit_substrate}
+xw2 xdut.xbiquad2.xota.cmo xdut.xbiquad2.xota.cmr xdut.xbiquad2.xota.cms xdut.xbiquad2.xota.cza xdut.xbiquad2.xota.czb xdut.xbiquad2.xota.dna xdut.xbiquad2.xota.dnb xdut.xbiquad2.xota.dpa xdut.xbiquad2.xota.dpb xdut.xbiquad2.xota.e1 xdut.xbiquad2.xota.ed xdut.xbiquad2.xota.g6a xdut.xbiquad2.xota.g6b xdut.xbiquad2.xota.gpa xdut.xbiquad2.xota.gpb xdut.xbiquad2.xota.nb6a xdut.xbiquad2.xota.nb6b xdut.xbiquad2.xota.nba xdut.xbiquad2.xota.nbb xdut.xbiquad2.xota.o1a xdut.xbiquad2.xota.o1b xdut.xbiquad2.xota.om xdut.xbiquad2.xota.pb xdut.xbiquad2.xota.sbb xdut.xbiquad2.xota.se xdut.xbiquad2.xota.sea xdut.xbiquad2.xota.seb xdut.xbiquad2.xota.sn xdut.xbiquad2.xota.sp xdut.xbiquad2.xota.ssr xdut.xbiquad2.xota.sxa xdut.xbiquad2.xota.sxb xdut.xbiquad2.xota.vbp xdut.xbiquad2.xota.vcn xdut.xbiquad2.xota.vcp xdut.xbiquad2.xota.vnx xdut.xbiquad2.xota.vpv xdut.xbiquad2.xota.vpx xdut.xbiquad2.xota.vst xdut.xbiquad2.xota.vtap ota_wiring
+
+* biquad2: plate-to-plate excess of each MIM unit
 cx21pf xdut.xbiquad2.xnetwork.an xdut.xbiquad2.xnetwork.ap {86*c1_unit_excess}
 cx21p0 xdut.xbiquad2.xnetwork.xc1p.bit0 xdut.xbiquad2.xnetwork.ap {3*c1_unit_excess}
 cx21p1 xdut.xbiquad2.xnetwork.xc1p.bit1 xdut.xbiquad2.xnetwork.ap {6*c1_unit_excess}
