@@ -15,6 +15,11 @@ vsigp srcp vcm dc 0 ac 0.5
 vsign srcn vcm dc 0 ac 0.5 180
 
 .control
+* differential output offset with no input, for the datasheet
+op
+let offset_mv = (v(outp) - v(outn)) * 1e3
+echo "offset_mv = $&offset_mv"
+
 ac dec 100 1k 20meg
 let response = db(v(outp) - v(outn))
 meas ac passband find response at=1k

@@ -1,11 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and calculation, and a
-second set of cases was found later by reading the plan and the
-specification. Every fault that held is listed here with the fix that went
-into the design and the test or run that covers it. A fault whose part is not
-built yet names the row of ``signoff/pending`` that holds it open.
+The architecture was reviewed before design work by reading and
+calculation, a second set of cases was found by reading it against the
+specification, and the first landing of the channel and the plan of the
+drawn biquad3 were reviewed by reading the netlists and by short
+simulations. Every fault that held is listed here with the fix that went into
+the design and the test or run that covers it. A fault that is not fixed
+names the row of ``signoff/pending`` that holds it open. The channel has no
+logic (the trim code is a static pin bus), so no logic bench, flow or logic
+fault applies.
+
+Review of the architecture
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +29,11 @@ built yet names the row of ``signoff/pending`` that holds it open.
        which peaks with Q (about 120 at 3.7 MHz in biquad3). At the first
        draft's impedances (4 to 24 kohm) the three R3 pairs alone gave
        200 uVrms at tt against 100 uVrms.
-     - Impedance level lowered (R 210 ohm to 2.5 kohm, about 2.4 nF of MIM),
+     - Impedance level lowered (R 330 ohm to 3.5 kohm, about 2.3 nF of MIM),
        all the gain in biquad1, PMOS coupling capacitors of 10 pF. The OTA's
-       input noise is 19 nV/rtHz per side at 10 kHz and 2.6 nV/rtHz at 1 MHz
-       (``ota`` bench, tt), far above the plan's 1.5 nV/rtHz, mostly the
-       coupling networks' kT/C; the channel meets its noise row with it
-       (66.5 uVrms at ss_hot).
+       input noise is {{noise_ota}} per side, far above the 1.5 nV/rtHz
+       that was budgeted, mostly the coupling networks' kT/C; the channel
+       meets its noise row with it ({{noise_worst}}).
      - ``noise`` row at every corner (tt and ss_hot included). The noise
        bench prints its largest contributors by device.
    * - R2
@@ -43,12 +49,13 @@ built yet names the row of ``signoff/pending`` that holds it open.
      - serious
      - Finite OTA gain and bandwidth shift biquad3's f0 far more than the
        others', and one shared code cannot realign them.
-     - Section values pre-distorted for the OTA measured at tt (``sections``
-       bench and ``design/fit_sections.py``). The OTA reaches 563 MHz at
-       ss_hot with biquad3's load, short of the plan's 1 GHz, and the
-       response rows hold at every corner with it.
+     - Section values pre-distorted for the OTA measured at tt. The OTA
+       reaches {{ft_ss_hot}} at ss_hot with biquad3's load, short of the
+       1 GHz that was budgeted, and the response rows hold at every corner
+       with it.
      - ``ota`` block bench at every corner (f_t, loaded gain, zero-to-pole
-       ratio); ``sections`` bench; ripple and edge rows at ss_hot.
+       ratio per section); ``sections`` bench (``biquad3_f0_layout``);
+       ripple and edge rows at ss_hot.
    * - R4
      - serious
      - The worst stability case is biquad1 (light load, feedback factor near
@@ -90,7 +97,7 @@ built yet names the row of ``signoff/pending`` that holds it open.
      - CPU time: the start-up bench is the longest run, and at 1 ns steps the
        whole sign-off took about 72 CPU minutes.
      - Start-up at 5 ns steps.
-     - Wall time of the whole sign-off run, recorded in the README.
+     - Wall and CPU time of the whole CI run, recorded in the README.
    * - R10
      - fatal
      - With its first-stage pole cancelled the OTA is a single
@@ -99,12 +106,10 @@ built yet names the row of ``signoff/pending`` that holds it open.
        realise its f0 or Q.
      - The OTA has a real dominant pole (Miller capacitor across the second
        stage) and the second stage's left-half-plane zero is placed on the
-       remaining pole near crossover. Biquad3's loop gain at 3 MHz is still
-       below the 20 dB budget (12.4 to 19.1 dB at the trimmed code), so that
-       row stays open.
+       remaining pole. Biquad3's loop gain at 3 MHz stays below the 20 dB
+       budget ({{lg3}}); after three attempts the row stands out of reach.
      - The project's own ``loop_gain_dc`` and ``loop_gain_3mhz`` rows
-       (``stability`` bench, at the trimmed code and codes 0 and 31);
-       ``loop_gain_3mhz`` is in ``signoff/pending``.
+       (``stability`` bench); ``loop_gain_3mhz`` is in ``signoff/pending``.
    * - R11
      - serious
      - vcm feeds the input common mode through the mixer, so at power-up
@@ -112,18 +117,128 @@ built yet names the row of ``signoff/pending`` that holds it open.
        the channel off, while a bench with an ideal copy of vcm passes.
      - vcm is buffered by a transistor amplifier that sources and sinks
        1 mA and is decoupled by 98 pF; every bench takes its input common
-       mode from the port itself. In the channel the case went further than
-       a latch: the common mode oscillated rail to rail after power-up until
-       steering pairs let each OTA tail keep control outside its input
-       range.
+       mode from the port itself. Steering pairs let each OTA tail keep
+       control outside its input range.
      - ``startup`` row; the project's own ``vcm_source`` and ``vcm_sink``
        rows (``bias`` bench); ``function`` at every corner.
    * - R12
      - serious
-     - No configuration holds biquad3's layout to DRC, LVS and extraction, so
-       a layout fault, or a build that quietly uses the schematic, passes
+     - No configuration held biquad3's layout to DRC, LVS and extraction, so
+       a layout fault, or a build that quietly uses the schematic, passed
        every row.
-     - A configuration of kind analog for biquad3, with DRC and LVS, whose
-       extracted netlist the channel benches must use and without which they
-       fail.
-     - Not built yet: ``biquad3_layout`` in ``signoff/pending``.
+     - ``signoff/biquad3.toml`` of kind analog (DRC, LVS, its own
+       stability row), and every channel bench simulates biquad3's merged
+       extraction through its layout key in ``signoff/azulowpass.toml``.
+     - ``signoff run signoff/biquad3.toml``; the layout fault (an input-pair
+       piece drawn on the other side), caught by LVS.
+
+Review of the first landing and of the drawn core
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 28 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - serious
+     - 0 V loop probes and ideal wire capacitors sat inside the IP's
+       subcircuits, which a drawn block's LVS refuses, and with biquad3
+       extracted the stability bench could no longer open its loops.
+     - No ideal element in any subcircuit. Each biquad brings its amplifier
+       outputs (otap, otan) and its network outputs (outp, outn) out as a
+       port pair that the top joins by net; the stability bench builds its
+       own top with its probes between the pairs. Wire estimates are bench
+       includes (``benches/wires.inc``, ``benches/layout_loads.inc``).
+     - ``stability_dm``, ``stability_cm`` and ``loop_gain_dc`` on the
+       channel with the extracted biquad3; biquad3's LVS.
+   * - R14
+     - serious
+     - The planted circuit fault crossed code bits in biquad3, which the
+       channel no longer simulates from its netlist once biquad3 is drawn.
+     - The circuit fault crosses code1 and code3 of biquad2's C2 banks (125
+       to 107 units at code 13); the layout fault is planted in the layout
+       script.
+     - Both ``[[fault]]`` entries, caught in CI ({{fault_ripple}}).
+   * - R15
+     - serious
+     - With biquad1's load the zero sat at 0.48 to 0.54 of the output pole;
+       the row judged biquad3's load only, on a load about 10% stale.
+     - The Miller resistor's length is a parameter set in each biquad
+       (0.60, 0.51 and 1.34 um); the OTA bench builds each fixture from the
+       biquad netlists' own networks at the trimmed code, and
+       ``tests/test_sections.py`` holds the netlists to
+       ``design/sections.py``.
+     - ``ota_zero_pole``, every section at every corner ({{zp_range}}).
+   * - R16
+     - moderate
+     - Every C1 bank had its bottom plates on one A node and its switch
+       junctions on the other.
+     - Each C1 is two half banks of opposite orientation (biquad1 and
+       biquad2 moved to even LSBs of 4 and 6 units).
+     - ``tests/test_sections.py``; biquad3's LVS (431 fixed units each way);
+       response rows.
+   * - R17
+     - moderate
+     - The pfet cascodes sat 19 mV from triode at ff_hot.
+     - Wider cascodes, rebalanced level shifts, a lower tail headroom and a
+       wider output pfet give every signal-path device at least 100 mV at
+       the five corners. At the crossed corners where the passives go
+       against the transistors the level shifts, a fixed bench current times
+       a res_high_po, move by about 15% and the margin falls to
+       {{sat_cross}}; that stands in ``signoff/pending``.
+     - ``ota_saturation`` (the ``ota`` bench prints the smallest margin and
+       the device), every corner; ``make crossings``.
+   * - R18
+     - moderate
+     - A strip contact of one length adds more to a small unit than to a
+       large one, so the extraction would move biquad3 against the schematic
+       sections.
+     - Strips of one plate fraction, no strap over a plate, and the schematic
+       sections carry the drawn section's per-unit excess and wiring
+       (``benches/layout_loads.inc``, written from the extraction and held
+       equal to it by signoff). {{f0_fix}}
+     - ``biquad3_f0_layout`` (extracted against schematic with those loads,
+       within 0.5% at every corner); ripple rows.
+   * - R19
+     - moderate
+     - Magic extracts every finger as its own device, which would make the
+       transient benches many times slower.
+     - The channel takes biquad3 from a merged extraction
+       (``ext2spice merge aggressive``, {{device_count}}), each bit's switch
+       is one wide device, and the layout fault is one that LVS catches.
+     - CI wall and CPU time in the README.
+   * - R20
+     - moderate
+     - Crossed corners: biquad1's DC loop gain was 36 dB at ff with the
+       passives high, 1.62 V and 85 C.
+     - Mended by the cascode and output-stage changes ({{lgdc_cross}}). The
+       crossings are run once outside CI (``make crossings``, recorded in
+       ``doc/crossings.txt``); the locked corners stay.
+     - ``doc/crossings.txt``; misses listed in ``signoff/pending``.
+   * - R21
+     - minor
+     - The start-up bench held code 13 at every corner.
+     - Start-up at codes 0 and 31, the ends of every corner's trim.
+     - ``startup`` row.
+   * - R22
+     - serious
+     - Common-mode loops under mismatch: five of six samples at ss_cold fell
+       under 45 degrees, because the loop gain lay near 0 dB from 2 to
+       10 MHz.
+     - The error amplifier is degenerated (10 kohm, 6 uA tail), so each loop
+       crosses once near 1 to 2 MHz; the network's own positive common-mode
+       path stays below -5 dB.
+     - The project's ``stability_cm_mismatch`` row (six samples at ss_cold,
+       {{cm_mm}}).
+   * - R23
+     - minor
+     - Output offset: biquad1 dominates, about 31 mV 3-sigma differential at
+       tt, with no row.
+     - Stated with its run; DC-offset correction is later work.
+     - The ``response`` bench prints the differential output offset with no
+       input; its ten mismatch samples at tt give {{offset}}.
