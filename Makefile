@@ -21,15 +21,20 @@ layout: build/layout/biquad3.gds
 
 extract: build/layout/biquad3.spice
 
+# Magic exits 0 after a script error, so the target is removed first and a
+# run that ends without writing it fails here
 build/layout/%.gds: layout/biquad3.tcl
 	mkdir -p build/layout
+	rm -f $@
 	LAYOUT_CELL=$* $(MAGIC) layout/biquad3.tcl
+	test -s $@
 
 # merged extraction for simulation; extract.tcl must run in an empty folder
 build/layout/%.spice: build/layout/%.gds layout/extract.tcl
-	rm -rf build/layout/extract-$*
+	rm -rf build/layout/extract-$* $@
 	mkdir -p build/layout/extract-$*
 	cd build/layout/extract-$* && LAYOUT_CELL=$* $(MAGIC) ../../../layout/extract.tcl
+	test -s $@
 
 # wiring loads of the schematic sections, from the drawn section's extraction;
 # signoff holds benches/layout_loads.inc equal to this

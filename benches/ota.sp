@@ -24,34 +24,39 @@ iba3 0 iba3 dc 20u
 iba4 0 iba4 dc 20u
 
 * biquad1: the mixer's 100 ohm ahead of R1, biquad2's network behind
-xa1 ga1p ga1n oa1p oa1n oa1p oa1n vcm iba1 vdda 0 ota lz={biquad1_lz}
+xa1 ga1p ga1n oa1p oa1n oa1p oa1n vcm iba1 vdda 0 ota lz={biquad1_lz} wm={biquad1_wm}
 xna1 ma1p ma1n oa1p oa1n na1p na1n code0 code1 code2 code3 code4 vdd 0 biquad1_network
 xla1 oa1p oa1n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad2_network
 rma1p ma1p vcm 100
 rma1n ma1n vcm 100
 
 * biquad2: biquad3's network behind
-xa2 ga2p ga2n oa2p oa2n oa2p oa2n vcm iba2 vdd 0 ota lz={biquad2_lz}
+xa2 ga2p ga2n oa2p oa2n oa2p oa2n vcm iba2 vdd 0 ota lz={biquad2_lz} wm={biquad2_wm}
 xna2 vcm vcm oa2p oa2n na2p na2n code0 code1 code2 code3 code4 vdd 0 biquad2_network
 xla2 oa2p oa2n vcm vcm vcm vcm code0 code1 code2 code3 code4 vdd 0 biquad3_network
 
 * biquad3: the ADC behind
-xa3 ga3p ga3n oa3p oa3n oa3p oa3n vcm iba3 vdd 0 ota lz={biquad3_lz}
+xa3 ga3p ga3n oa3p oa3n oa3p oa3n vcm iba3 vdd 0 ota lz={biquad3_lz} wm={biquad3_wm}
 xna3 vcm vcm oa3p oa3n na3p na3n code0 code1 code2 code3 code4 vdd 0 biquad3_network
 cla3p oa3p 0 2.2p
 cla3n oa3n 0 2.2p
 
-* wiring, as in the channel
-cwa1p oa1p 0 160f
-cwa1n oa1n 0 160f
-cwa2p oa2p 0 160f
-cwa2n oa2n 0 160f
-cwna1p na1p 0 30f
-cwna1n na1n 0 30f
-cwna2p na2p 0 30f
-cwna2n na2n 0 30f
-cwna3p na3p 0 30f
-cwna3n na3n 0 30f
+* wiring, as the schematic sections carry it in the channel
+cwa1p oa1p 0 {output_wiring + amplifier_output_wiring}
+cwa1n oa1n 0 {output_wiring + amplifier_output_wiring}
+cwna1p na1p 0 {vground_wiring}
+cwna1n na1n 0 {vground_wiring}
+xwa1 xa1.cmo xa1.cmr xa1.cms xa1.cza xa1.czb xa1.dna xa1.dnb xa1.dpa xa1.dpb xa1.e1 xa1.ed xa1.g6a xa1.g6b xa1.gpa xa1.gpb xa1.nb6a xa1.nb6b xa1.nba xa1.nbb xa1.o1a xa1.o1b xa1.om xa1.pb xa1.sbb xa1.se xa1.sea xa1.seb xa1.sn xa1.sp xa1.ssr xa1.sxa xa1.sxb xa1.vbp xa1.vcn xa1.vcp xa1.vnx xa1.vpv xa1.vpx xa1.vst xa1.vtap ota_wiring
+cwa2p oa2p 0 {output_wiring + amplifier_output_wiring}
+cwa2n oa2n 0 {output_wiring + amplifier_output_wiring}
+cwna2p na2p 0 {vground_wiring}
+cwna2n na2n 0 {vground_wiring}
+xwa2 xa2.cmo xa2.cmr xa2.cms xa2.cza xa2.czb xa2.dna xa2.dnb xa2.dpa xa2.dpb xa2.e1 xa2.ed xa2.g6a xa2.g6b xa2.gpa xa2.gpb xa2.nb6a xa2.nb6b xa2.nba xa2.nbb xa2.o1a xa2.o1b xa2.om xa2.pb xa2.sbb xa2.se xa2.sea xa2.seb xa2.sn xa2.sp xa2.ssr xa2.sxa xa2.sxb xa2.vbp xa2.vcn xa2.vcp xa2.vnx xa2.vpv xa2.vpx xa2.vst xa2.vtap ota_wiring
+cwa3p oa3p 0 {output_wiring + amplifier_output_wiring}
+cwa3n oa3n 0 {output_wiring + amplifier_output_wiring}
+cwna3p na3p 0 {vground_wiring}
+cwna3n na3n 0 {vground_wiring}
+xwa3 xa3.cmo xa3.cmr xa3.cms xa3.cza xa3.czb xa3.dna xa3.dnb xa3.dpa xa3.dpb xa3.e1 xa3.ed xa3.g6a xa3.g6b xa3.gpa xa3.gpb xa3.nb6a xa3.nb6b xa3.nba xa3.nbb xa3.o1a xa3.o1b xa3.om xa3.pb xa3.sbb xa3.se xa3.sea xa3.seb xa3.sn xa3.sp xa3.ssr xa3.sxa xa3.sxb xa3.vbp xa3.vcn xa3.vcp xa3.vnx xa3.vpv xa3.vpx xa3.vst xa3.vtap ota_wiring
 
 * drives and dc paths
 va1p sa1p 0 dc 0 ac 0
@@ -90,7 +95,7 @@ io3n 0 oa3n dc 0 ac 0
 
 * input-referred noise of an amplifier alone: its load is the ADC's
 * capacitance only, so that no resistor of a network adds noise
-x4 g4p g4n o4p o4n o4p o4n vcm iba4 vdd 0 ota lz={biquad3_lz}
+x4 g4p g4n o4p o4n o4p o4n vcm iba4 vdd 0 ota lz={biquad3_lz} wm={biquad3_wm}
 va4 a4 0 dc 0 ac 0
 cb4p g4p a4 1
 cb4n g4n 0 1

@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each failure met while building the channel, with its cause and the fix
-that went in. Figures name the bench and corner that showed them; all are
-schematic simulations.
+that went in. Figures name the bench and corner that showed them; all but
+those of the drawn section are schematic simulations.
 
 Capacitor bank
 --------------
@@ -229,6 +229,70 @@ Lopsided C1 banks
    ap alone. Each C1 is now two half banks of opposite orientation, which
    needs an even LSB: biquad1 went from 5 to 4 units and biquad2 from 7 to 6
    (C1/C2 at 1.20 and 1.15 times the multiple-feedback bound).
+
+Drawn biquad3
+-------------
+
+Bit nets coupled to the switched plate
+   In the extraction, the bit nets of every bank (the switched units' top
+   plates with their straps, buses and trunks) coupled to the plate that
+   their switches connect to and to the other bits, 120 fF per C2 bank and
+   2.2 pF per C1 half. With a bit off, that coupling sits in series with the
+   bit's units across the bank, so the drawn section's pole frequency read
+   1.2% below its schematic's (``sections`` bench, tt). A vss line now runs
+   in every row gap between the bit strap and the next row's fixed strap,
+   vss lines separate the buses and the trunks, the C2 bit buses run on
+   metal2 under a vss plane, and li and metal1 tied to the gate strap cover
+   every gate of the native switches. The coupling fell to 12 fF per C2 bank
+   and 0.2 pF per C1 half, and the shift to -0.20% at tt, -0.25% at ss_hot
+   and -0.15% at ff_cold. Most of what remains comes from the amplifier's
+   inner wiring, which the schematic sections carry as capacitance to
+   ground.
+
+Wiring on the common-mode actuator node
+   With the section drawn, about 80 fF of wiring on the amplifier's om node
+   (the first stage's output common mode, sensed by RAA and RAB, which
+   drives the output-stage replica of the common-mode loop) gave that loop a
+   resonance between 6 and 10 MHz; the extracted channel's common-mode margin fell to 9 degrees and
+   start-up latched at ss_cold (``stability`` and ``startup`` benches, CI
+   run of 22e53fe). CAA and CAB, 1 pF each from o1a and o1b to om, now set
+   that node's pole well above the wiring; the margin at ss_cold came back
+   above 75 degrees and the start-up error to about 2 mV.
+
+Output wiring against the differential margin
+   The outputs and virtual grounds carry about 0.8 pF and 0.35 pF of wiring
+   in the drawn section. With one Miller capacitor for all three sections,
+   biquad1 and biquad2 fell to 37 degrees of differential margin at ff_cold
+   (``stability`` bench, CI run of 22e53fe). The Miller capacitor is now a
+   parameter of the amplifier set in each section (4.5, 3.5 and 3.0 pF),
+   with the Miller resistor retuned for the zero.
+
+Larger capacitors in the amplifier's floor plan
+   A 1 pF CAA drawn square widened the first band past the amplifier's
+   riser lanes, and the 3 pF Miller capacitor widened the side column by
+   3.3 um a side. CAA and CAB are drawn 11 by 44 um, which fits the band's
+   height; the amplifier is 3.3 um wider a side, and the flank risers of
+   the section now keep their clearance from its edge instead of from fixed
+   offsets. LVS then found CSB's bottom plate open: it had reached the
+   sense node only by overlapping the riser that the wider floor plan
+   moved, and now has its own drop on the comb.
+
+A failed layout run left the old GDS
+   Magic exits with status 0 after an error in its script, so a layout
+   script that stopped at its own spacing check left the previous GDS in
+   place and make went on to extract it. The Makefile removes the GDS and
+   the extraction before each run and fails when a run ends without writing
+   them.
+
+Input pair dummies on signal nets
+   The input pairs' end dummies shared the pairs' diffusion with every
+   terminal on sn or on dpa and dpb. Magic gave one dummy of each group the
+   whole node's source and drain area, and the merged extraction multiplied
+   it by the group's size, which put several pF of junction on sn and about
+   2 pF on dpa and dpb. Each group is now a device of its own, one poly
+   pitch out from the pair, with every terminal on vss (nfet) or sp (pfet).
+   Magic still gives each group its supply node's whole area, a junction
+   with no voltage across it.
 
 Testbenches
 -----------

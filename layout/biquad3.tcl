@@ -20,7 +20,7 @@ set yv [expr {$ytop - 19.5}]
 # middle of the section (um): width, widening of each C1 top-plate bus into
 # it, margin for the supply straps, height of each A-node strap
 set middle 300.0
-set widen 30.0
+set widen 31.5
 set flank 12.0
 set strap 30.0
 
@@ -113,13 +113,13 @@ namespace eval ota {
         CINB  70.52  70.52  inn  gpb
         CC6A  31.43  31.43  o1a  g6a
         CC6B  31.43  31.43  o1b  g6b
-        CMA   35.17  35.17  cza  outp
-        CMB   35.17  35.17  czb  outn
+        CMA   38.5   38.5   cza  outp
+        CMB   38.5   38.5   czb  outn
         CSA   6.88   6.88   senp cms
         CSB   6.88   6.88   senn cms
         CE    89.25  89.25  e1   vss
-        CAA   9.81   9.81   o1a  om
-        CAB   9.81   9.81   o1b  om
+        CAA   11     44     o1a  om
+        CAB   11     44     o1b  om
     }
 
     # rows from the top; a block stacks parts (device:fingers or cc:pair),
@@ -195,6 +195,12 @@ proc rect {layer x1 y1 x2 y2} {
     box values [align [expr {min($x1, $x2)}]]um [align [expr {min($y1, $y2)}]]um \
         [align [expr {max($x1, $x2)}]]um [align [expr {max($y1, $y2)}]]um
     paint $layer
+}
+
+proc unpaint {layer x1 y1 x2 y2} {
+    box values [align [expr {min($x1, $x2)}]]um [align [expr {min($y1, $y2)}]]um \
+        [align [expr {max($x1, $x2)}]]um [align [expr {max($y1, $y2)}]]um
+    erase $layer
 }
 
 proc square {layer x y size} {
@@ -372,13 +378,8 @@ proc ota::centroid_plan {pieces fingers dummies} {
             set start [expr {$fingers % 2 ? $other : $start}]
         }
         if {$ok} {
-            set left [lindex $stripes 0]
-            set right [lindex $stripes end]
-            set stripes [concat [lrepeat $dummies $left] $stripes [lrepeat $dummies $right]]
-            set gates [concat [lrepeat $dummies $left] $gates [lrepeat $dummies $right]]
-            set devices [concat [lrepeat $dummies dummy] $devices [lrepeat $dummies dummy]]
             return [dict create stripes $stripes gates $gates devices $devices \
-                device [lindex $pieces 0]]
+                device [lindex $pieces 0] dummies $dummies]
         }
     }
     error "pieces $pieces share no stripes"
@@ -429,14 +430,33 @@ proc ota::add_pin {key net layer x1 y1 x2 y2} {
     }
 }
 
-# one part, diffusion from x, gate straps below y
-proc ota::draw_part {key name plan x y mirrored {order {}}} {
+# end dummies of a common-centroid part: a device of their own on each
+# side, one poly pitch out
+proc ota::island {plan} {
+    if {![dict exists $plan dummies]} {
+        return {}
+    }
+    set device [transistor [dict get $plan device]]
+    return [mos_cell [dict get $device model] [dict get $device w] [dict get $device l] [dict get $plan dummies]]
+}
+
+# one part, diffusion from x, gate straps below y; tie is the net of the
+# end dummies
+proc ota::draw_part {key name plan x y mirrored {order {}} {tie vss}} {
+    variable shapes
+    variable ring_margin
     set device [transistor [dict get $plan device]]
     set fingers [llength [dict get $plan gates]]
     set info [mos_cell [dict get $device model] [dict get $device w] [dict get $device l] $fingers]
     set both [expr {$fingers > 1 && [dict get $device l] < 0.26}]
     if {$both && !$mirrored} {
         set x [expr {$x + 0.6}]
+    }
+    set island [island $plan]
+    set gap [expr {[dict get $info pitch] - 0.29}]
+    if {[llength $island]} {
+        set outer $x
+        set x [expr {$x + [dict get $island x2] - [dict get $island x1] + $gap}]
     }
     set top [expr {$y - 0.66}]
     set ox [expr {$x - [dict get $info x1]}]
@@ -447,6 +467,25 @@ proc ota::draw_part {key name plan x y mirrored {order {}}} {
     set y1 [expr {$oy + [dict get $info y1]}]
     set y2 $top
     set pitch [dict get $info pitch]
+
+    # dummies: diffusion apart from the pair, and every terminal on the
+    # well's net through metal1 out to the ring, so that none of them takes
+    # the area of a signal node
+    if {[llength $island]} {
+        set width [expr {[dict get $island x2] - [dict get $island x1]}]
+        foreach edge [list $outer [expr {$x2 + $gap}]] side {-1 1} {
+            put [dict get $island cell] [expr {$edge - [dict get $island x1]}] [expr {$top - [dict get $island y2]}]
+            if {$side < 0} {
+                set a [expr {$edge - $ring_margin}]
+                set b [expr {$edge + $width - 0.015}]
+            } else {
+                set a [expr {$edge + 0.015}]
+                set b [expr {$edge + $width + $ring_margin}]
+            }
+            rect metal1 $a $y1 $b [expr {$y2 + 0.66}]
+            lappend shapes(metal1) [list $tie $a $y1 $b [expr {$y2 + 0.66}]]
+        }
+    }
     set stripes [dict get $plan stripes]
     set gates [dict get $plan gates]
     set xs {}
@@ -617,6 +656,10 @@ proc ota::part_size {name plan} {
     set fingers [llength [dict get $plan gates]]
     set info [mos_cell [dict get $device model] [dict get $device w] [dict get $device l] $fingers]
     set width [expr {[dict get $info x2] - [dict get $info x1]}]
+    set island [island $plan]
+    if {[llength $island]} {
+        set width [expr {$width + 2 * ([dict get $island x2] - [dict get $island x1] + [dict get $info pitch] - 0.29)}]
+    }
     set bottom [dict get $info bottom]
     if {$fingers > 1 && [dict get $device l] < 0.26} {
         set bottom [expr {min($bottom, [dict get $info y1] - 0.66)}]
@@ -728,7 +771,7 @@ proc ota::draw_row {row spec y} {
             set key "$row.$i.$index.$name"
             set mirrored [expr {$side eq "right"}]
             set order [expr {[dict exists $spec supply] ? [dict get $spec supply] : {}}]
-            draw_part $key $name $plan [expr {[lindex $xs $i] + ($bw - $pw) / 2}] $py $mirrored $order
+            draw_part $key $name $plan [expr {[lindex $xs $i] + ($bw - $pw) / 2}] $py $mirrored $order $net
             set py [expr {$py - $ph - $gap_part}]
             incr index
         }
@@ -1524,11 +1567,13 @@ proc ota::route_supplies {} {
     ring_drops n2 vss $y bottom
     ring_drops n3 vss $y top
 
-    # input row rings at their outer corners
+    # input row rings at their outer corners; the input pair's drops sit 1 um
+    # in from its ring, clear of the output spines beside it
     variable pins
     foreach rect [dict get $pins "n1.ring vss"] {
         lassign $rect - x1 y1 x2 y2
-        set corners [list [expr {$x1 + 0.4}] [expr {$x2 - 0.4}]]
+        set inset [expr {$x1 < 0 && $x2 > 0 ? 1.0 : 0.4}]
+        set corners [list [expr {$x1 + $inset}] [expr {$x2 - $inset}]]
         if {$x1 > 0} {
             set corners [lrange $corners 1 1]
         } elseif {$x2 < 0} {
@@ -1716,7 +1761,7 @@ proc ota::route_first {} {
     spine gpa $x $y [chan p0 4]
     stack gpa $x [chan p0 4] 3 4
 
-    set x [lane_right p2 3]
+    set x [lane_right p2 2]
     set y [yof [pt MP3 gpb 1]]
     stack gpb {*}[lrange [pt MP3 gpb 1 0.5] 0 1] 1 4
     stack gpb {*}[lrange [pt MP3 gpb 2 0.5] 0 1] 1 4
@@ -1854,12 +1899,12 @@ proc ota::route_bias {} {
             [pt RX $net 0 $end]]
     }
     mirror {
-        set x [lane p0 6]
+        set x [lane p0 4]
         branch nb6a [pt MND6A nb6a b0 c t] $x
         riser nb6a $x [yof [pt MND6A nb6a b0 c t]] [chan p0 [expr {$flip ? 2 : 1}]]
     }
-    comb nb6a [chan p0 1] [list [pt RB6A nb6a 0 c t] [pt MPXB nb6a b0 c b]] [lane p0 6]
-    comb nb6b [chan p0 2] [list [pt RB6B nb6b 0 c t] [pt MPXA nb6b b0 c b]] [lane_right p0 6]
+    comb nb6a [chan p0 1] [list [pt RB6A nb6a 0 c t] [pt MPXB nb6a b0 c b]] [lane p0 4]
+    comb nb6b [chan p0 2] [list [pt RB6B nb6b 0 c t] [pt MPXA nb6b b0 c b]] [lane_right p0 4]
 
     # output replica
     set cmr {}
@@ -1950,7 +1995,7 @@ proc ota::route_io {} {
     # coupled gate far ends
     mirror {
         set dx [expr {[lindex $places(RBA) 0] - 2.0}]
-        trunk gpa [chan p0 4] [lane p2 [expr {$flip ? 3 : 1}]] $dx
+        trunk gpa [chan p0 4] [lane p2 [expr {$flip ? 2 : 1}]] $dx
         riser gpa $dx [chan p0 4] [chan b1 3]
         comb gpa [chan b1 3] [list [pt RBA gpa 0 c b] [pt CINA gpa 0 0.5]] $dx
     }
@@ -1973,7 +2018,7 @@ proc ota::route_io {} {
     riser cms [lane_right p0 1] [chan n2 11] [chan p0 7]
     trunk cms [chan p0 7] [lane_right p0 1] $xc
     riser cms $xc [chan p0 7] $yc
-    comb cms $yc [list [pt RSA cms 0 c b] [pt RSA cms 1 c b] [pt CSA cms 0 0.5]] $xc
+    comb cms $yc [list [pt RSA cms 0 c b] [pt RSA cms 1 c b] [pt CSA cms 0 0.5] [pt CSB cms 0 0.5]] $xc
 
     set xs [expr {[lindex $places(CSA) 2] + 1.5}]
     set strip [pt CSA senp 0 0.5]
@@ -2189,8 +2234,9 @@ proc ota::draw {} {
             lassign [band_extent $spec 0] x1 x2
             set half [expr {max($half, -$x1, $x2)}]
         } else {
+            # a centred band keeps a riser lane outside its outer items
             lassign [band_extent $spec 0] x1 x2
-            set half [expr {max($half, -$x1, $x2)}]
+            set half [expr {max($half, -$x1 + 4.0, $x2 + 4.0)}]
         }
     }
 
@@ -2322,26 +2368,40 @@ proc switchdev {type w nf x ybit ytrunk yline} {
     }
     set xc [expr {$x + $half}]
     set yc [expr {$ytop - $top}]
-    set yd [expr {$yc + $dy}]
+    set ymid [expr {$yc + $dy}]
 
+    # bit stripes rise on metal2 to the bit's trunk and plate stripes on
+    # metal3 to the plate's trunk, from the top end of the stripes, so that
+    # the two combs run side by side as briefly as possible
+    set yd [expr {max($ymid, $ymid + $w / 2 - 0.3)}]
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$xc + ($k - $nf / 2.0) * $p}]
         via via1 $xs $yd
         if {$k % 2 == 0} {
-            rect metal2 [expr {$xs - 0.13}] $yd [expr {$xs + 0.13}] [expr {$ytop + 0.2}]
+            rect metal2 [expr {$xs - 0.13}] $yd [expr {$xs + 0.13}] $ybit
+            via via2 $xs $ybit
+            via via3 $xs $ybit
         } else {
             via via2 $xs $yd
             rect metal3 [expr {$xs - 0.15}] $yd [expr {$xs + 0.15}] $ytrunk
             via via3 $xs $ytrunk
         }
     }
-    rect metal2 [expr {$x + 0.15}] [expr {$ytop - 0.4}] [expr {$x + 2 * $half - 0.2}] [expr {$ytop + 0.8}]
-    via via2 [expr {$x + 0.35}] [expr {$ytop + 0.2}]
-    rect metal3 [expr {$x + 0.2}] [expr {$ytop + 0.2}] [expr {$x + 0.5}] $ybit
-    via via3 [expr {$x + 0.35}] $ybit
 
     set yg [expr {$yc + $gy}]
     set g0 [expr {$xc - ($nf - 1) * $p / 2.0}]
+
+    # li and metal1 over every gate of the native switch, tied to the gate
+    # strap: the gate's static level then stands between the bit and plate
+    # stripes, whose direct coupling would add to the bank when the bit is
+    # off (the pfet's finger pitch leaves no room for them)
+    if {$type eq "nfet_03v3_nvt"} {
+        for {set k 0} {$k < $nf} {incr k} {
+            set xs [expr {$g0 + $k * $p}]
+            rect locali [expr {$xs - 0.085}] [expr {$yg - 0.1}] [expr {$xs + 0.085}] [expr {$ymid + $w / 2 + 0.1}]
+            rect metal1 [expr {$xs - 0.07}] [expr {$yg - 0.1}] [expr {$xs + 0.07}] [expr {$ymid + $w / 2 + 0.1}]
+        }
+    }
     rect metal1 [expr {$g0 - 0.2}] [expr {$yg - 0.115}] [expr {$g0 + ($nf - 1) * $p + 0.2}] [expr {$yg + 0.115}]
     via via1 $g0 $yg
     rect metal2 [expr {$g0 - 0.13}] $yg [expr {$g0 + 0.13}] $yline
@@ -2398,13 +2458,17 @@ proc inverters {x bit} {
 
 # one bank: unit array with a dummy ring, buses on the right, switches
 # below; plan lists the lower half of the rows as {bit units ?mirror?};
-# rim also brings the bottom plates out on metal5 over the buses
+# rim also brings the bottom plates out on metal5 over the buses. Without a
+# rim the bit buses run on metal2 under a vss plane on metal3, so that the
+# straps crossing them couple to vss: in a small bank each crossing is a
+# sizeable part of a bit
 
 proc bank {xl xmin s rows cols plan nl wn wb {rim 0}} {
     global ya ytop clear
     set px [expr {$s + 1.0}]
     set reach [expr {0.14 + $clear + 1.2}]
-    set py [expr {$s + 2 * $reach + 0.4}]
+    set py [expr {$s + 2 * $reach + 1.1}]
+    set pitch [expr {$wb + 1.3}]
     set nr [expr {$rows + 2}]
     set nc [expr {$cols + 2}]
     set wp [expr {0.42 * $nl}]
@@ -2457,7 +2521,7 @@ proc bank {xl xmin s rows cols plan nl wn wb {rim 0}} {
     }
 
     # stripe ends up to the rim
-    set tx [expr {$xe + 4.0 + 5 * ($wb + 1.0)}]
+    set tx [expr {$xe + 4.0 + 5 * $pitch}]
     if {$rim} {
         set xd [expr {$xe - 1.9}]
         for {set r 0} {$r < $nr} {incr r} {
@@ -2467,6 +2531,13 @@ proc bank {xl xmin s rows cols plan nl wn wb {rim 0}} {
             rect via4 [expr {$xd + 0.55}] [expr {$y + 1.5}] [expr {$xe - 0.15}] [expr {$y + $s - 1.5}]
         }
         rect metal5 [expr {$xd + 0.4}] [expr {$ya - 1.9}] [expr {$tx - 0.3}] [expr {$yt + $s + 1.9}]
+    }
+
+    # vss plane over the bit buses
+    set xp [expr {$xe + 3.0}]
+    set xq [expr {$xe + 4.0 + 4 * $pitch + $wb + 0.9}]
+    if {!$rim} {
+        rect metal3 $xp [expr {$ya - 2.0}] $xq [expr {$yt + 1.0}]
     }
 
     # straps to the buses
@@ -2480,19 +2551,62 @@ proc bank {xl xmin s rows cols plan nl wn wb {rim 0}} {
             set k $net
             set y1 [expr {$y + $s + 0.14 + $clear}]
         }
-        set bx [expr {$xe + 4.0 + $k * ($wb + 1.0)}]
+        set bx [expr {$xe + 4.0 + $k * $pitch}]
         rect metal4 $x $y1 [expr {$bx + $wb}] [expr {$y1 + 1.2}]
+        if {$k < 5 && !$rim} {
+            unpaint metal3 [expr {$bx - 0.4}] [expr {$y1 - 0.4}] [expr {$bx + $wb + 0.4}] [expr {$y1 + 1.6}]
+            rect metal3 $bx $y1 [expr {$bx + $wb}] [expr {$y1 + 1.2}]
+            link via2 $bx $y1 [expr {$bx + $wb}] [expr {$y1 + 1.2}]
+        }
         link via3 $bx $y1 [expr {$bx + $wb}] [expr {$y1 + 1.2}]
     }
 
     # buses down to their trunks
     set trunk {}
     for {set k 0} {$k < 6} {incr k} {
-        set bx [expr {$xe + 4.0 + $k * ($wb + 1.0)}]
-        set yk [expr {$ya - 6.0 - $k * 2.5}]
+        set bx [expr {$xe + 4.0 + $k * $pitch}]
+        set yk [expr {$ya - 5.0 - $k * 2.7}]
         lappend trunk $yk
-        rect metal3 $bx [expr {$yk - 0.75}] [expr {$bx + $wb}] [expr {$yt - 0.2}]
+        if {$k < 5 && !$rim} {
+            rect metal2 $bx [expr {$yk - 0.75}] [expr {$bx + $wb}] [expr {$yt - 0.2}]
+            rect metal3 $bx [expr {$yk - 0.75}] [expr {$bx + $wb}] [expr {$yk + 0.75}]
+            link via2 $bx [expr {$yk - 0.75}] [expr {$bx + $wb}] [expr {$yk + 0.75}]
+        } else {
+            rect metal3 $bx [expr {$yk - 0.75}] [expr {$bx + $wb}] [expr {$yt - 0.2}]
+        }
         link via3 $bx [expr {$yk - 0.75}] [expr {$bx + $wb}] [expr {$yk + 0.75}]
+    }
+
+    # vss shields between the buses, between the trunks and in every row gap
+    # (between a bit strap and the next row's fixed strap), so that a bit
+    # couples to vss instead of to the plate its switch connects to or to
+    # another bit
+    set xv [expr {$xe - $roww + 23.5}]
+    set shields {}
+    for {set k 0} {$k < 5} {incr k} {
+        set sx [expr {$xe + 4.0 + $k * $pitch + $wb + 0.65}]
+        set sy [expr {[lindex $trunk $k] - 1.35}]
+        lappend shields $sx
+        rect [expr {$rim ? "metal3" : "metal2"}] [expr {$sx - 0.25}] [expr {$sy - 0.25}] [expr {$sx + 0.25}] [expr {$yt - 0.2}]
+        rect metal4 [expr {$xv - 0.8}] [expr {$sy - 0.25}] [expr {$sx + 0.25}] [expr {$sy + 0.25}]
+        if {!$rim} {
+            via via2 $sx $sy
+        }
+        via via3 $sx $sy
+    }
+    rect metal4 [expr {$xv - 0.8}] [expr {$ytop + 0.15}] $xv [expr {[lindex $trunk 0] - 1.1}]
+    foreach kind {via1 via2 via3} {
+        via $kind [expr {$xv - 0.4}] [expr {$ytop + 0.4}]
+    }
+    for {set r 0} {$r < $nr - 1} {incr r} {
+        set y [expr {$ya + $r * $py + $s + $reach + 0.55}]
+        rect metal4 $xa [expr {$y - 0.25}] [expr {[lindex $shields end] + 0.25}] [expr {$y + 0.25}]
+        foreach sx $shields {
+            if {!$rim} {
+                via via2 $sx $y
+            }
+            via via3 $sx $y
+        }
     }
 
     # inverters and switches
@@ -2515,7 +2629,7 @@ proc bank {xl xmin s rows cols plan nl wn wb {rim 0}} {
     }
     for {set k 0} {$k < 6} {incr k} {
         set yk [lindex $trunk $k]
-        rect metal4 [expr {$xstart + 24.0}] [expr {$yk - 0.75}] [expr {$xe + 4.0 + $k * ($wb + 1.0) + $wb}] [expr {$yk + 0.75}]
+        rect metal4 [expr {$xstart + 24.0}] [expr {$yk - 0.75}] [expr {$xe + 4.0 + $k * $pitch + $wb}] [expr {$yk + 0.75}]
     }
 
     return [dict create right [expr {$tx + $wb}] spine [list $xl [expr {$xa - 0.2}]] \
@@ -2559,7 +2673,7 @@ getcell c2n h child 0 0 parent [align $x2n]um 0um
 set bustop [dict get $c1p bustop]
 set ybase [expr {$ya - 1.9}]
 set c2top [dict get $c2p top]
-set yap1 [expr {$c2top + 20.0}]
+set yap1 [expr {$c2top + 11.0}]
 set yap2 [expr {$yap1 + $strap}]
 set yan1 [expr {$yap2 + 4.0}]
 set yan2 [expr {$yan1 + $strap}]
@@ -2650,7 +2764,7 @@ foreach side {-1 1} r2 {r2p r2n} {
     set inner [expr {$xc + $side * ($xc - [lindex $spine 0] - 0.3)}]
     lassign [lsort -real $hub] h1 h2
     lassign [lsort -real $drop] d1 d2
-    lassign [lsort -real [list [lindex $drop 0] $inner]] c1 c2
+    lassign [lsort -real [list [expr {$xc + $side * 134.5}] $inner]] c1 c2
     rect metal4 $h1 $yhub1 $h2 $yhub2
     rect metal5 $h1 $yhub1 $h2 $yhub2
     link via4 $h1 $yhub1 $h2 $yhub2
@@ -2691,6 +2805,8 @@ foreach side {-1 1} r2 {r2p r2n} {
 
 # amplifier, upside down
 getcell ota v child 0 0 parent [align $xc]um [align $yo]um
+# the amplifier's edge, which the flank risers keep their clearance from
+set oedge [lindex $ota::rails 2]
 proc terminal {name} {
     global xc yo
     lassign [dict get $ota::terminals $name] layer x1 y1 x2 y2
@@ -2699,7 +2815,7 @@ proc terminal {name} {
 
 # virtual grounds; gp drives the inverting input
 set ytap [expr {$c2top + 8.0}]
-set xflank [expr {$xc - 136.0}]
+set xflank [expr {$xc - $oedge - 7.26}]
 foreach side {-1 1} r3 {r3p r3n} input {inn inp} k {0 1} {
     set tbus [dict get [expr {$side < 0 ? $c2p : $c2n}] tbus]
     set xt [expr {$side < 0 ? [lindex $tbus 0] + 1.0 : [flip $x2n [lindex $tbus 0]] - 1.0}]
@@ -2724,7 +2840,7 @@ foreach side {-1 1} r3 {r3p r3n} input {inn inp} k {0 1} {
 
 # sense inputs
 foreach sense {senp senn} side {-1 1} k {0 1} {
-    set xf [expr {$xc + 134.5 + 1.5 * $k}]
+    set xf [expr {$xc + $oedge + 5.76 + 1.5 * $k}]
     set yt [expr {$yb + 33.0 - 3.0 * $k}]
     set xh [expr {$xc + $side * 100.0}]
     lassign [terminal $sense] x1 y1 x2 y2

@@ -2,8 +2,11 @@
 * values from design/sections.py; R1 is short of its design value by the
 * mixer's 100 ohm source resistance
 
-* Miller resistor length of this section's amplifier, which places the zero
-* on the output pole with this section's load (ota bench)
+* Miller capacitor side (4.5 pF) and resistor length of this section's
+* amplifier: the capacitor sets the loop's margin with this section's load and
+* wiring (stability bench), the resistor places the zero on the output pole
+* (ota bench)
+.param biquad1_wm = 47.5
 .param biquad1_lz = 0.60
 
 .subckt biquad1 inp inn outp outn otap otan code0 code1 code2 code3 code4 vcm ibias vdd vss
@@ -11,7 +14,7 @@ xnetwork inp inn outp outn gp gn code0 code1 code2 code3 code4 vdd vss biquad1_n
 * the p-side virtual ground drives the inverting input; the amplifier's
 * outputs leave on otap and otan, and it senses the common mode on the network
 * side (outp, outn), so that a bench can open both loops between the two pairs
-xota gn gp otap otan outp outn vcm ibias vdd vss ota lz={biquad1_lz}
+xota gn gp otap otan outp outn vcm ibias vdd vss ota lz={biquad1_lz} wm={biquad1_wm}
 .ends biquad1
 
 * resistors and capacitor banks around the amplifier

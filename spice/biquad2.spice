@@ -1,8 +1,11 @@
 * biquad2: multiple-feedback low-pass, gain 1, Q 1.81, f0 2.79 MHz
 * values from design/sections.py
 
-* Miller resistor length of this section's amplifier, which places the zero
-* on the output pole with this section's load (ota bench)
+* Miller capacitor side (3.5 pF) and resistor length of this section's
+* amplifier: the capacitor sets the loop's margin with this section's load and
+* wiring (stability bench), the resistor places the zero on the output pole
+* (ota bench)
+.param biquad2_wm = 41.7
 .param biquad2_lz = 0.51
 
 .subckt biquad2 inp inn outp outn otap otan code0 code1 code2 code3 code4 vcm ibias vdd vss
@@ -10,7 +13,7 @@ xnetwork inp inn outp outn gp gn code0 code1 code2 code3 code4 vdd vss biquad2_n
 * the p-side virtual ground drives the inverting input; the amplifier's
 * outputs leave on otap and otan, and it senses the common mode on the network
 * side (outp, outn), so that a bench can open both loops between the two pairs
-xota gn gp otap otan outp outn vcm ibias vdd vss ota lz={biquad2_lz}
+xota gn gp otap otan outp outn vcm ibias vdd vss ota lz={biquad2_lz} wm={biquad2_wm}
 .ends biquad2
 
 * resistors and capacitor banks around the amplifier

@@ -1,8 +1,11 @@
 * biquad3: multiple-feedback low-pass, gain 1, Q 6.51, f0 3.67 MHz
 * values from design/sections.py
 
-* Miller resistor length of this section's amplifier, which places the zero
-* on the output pole with this section's load (ota bench)
+* Miller capacitor side (3.0 pF) and resistor length of this section's
+* amplifier: the capacitor sets the loop's margin with this section's load and
+* wiring (stability bench), the resistor places the zero on the output pole
+* (ota bench)
+.param biquad3_wm = 38.5
 .param biquad3_lz = 1.34
 
 .subckt biquad3 inp inn outp outn otap otan code0 code1 code2 code3 code4 vcm ibias vdd vss
@@ -10,7 +13,7 @@ xnetwork inp inn outp outn gp gn code0 code1 code2 code3 code4 vdd vss biquad3_n
 * the p-side virtual ground drives the inverting input; the amplifier's
 * outputs leave on otap and otan, and it senses the common mode on the network
 * side (outp, outn), so that a bench can open both loops between the two pairs
-xota gn gp otap otan outp outn vcm ibias vdd vss ota lz={biquad3_lz}
+xota gn gp otap otan outp outn vcm ibias vdd vss ota lz={biquad3_lz} wm={biquad3_wm}
 .ends biquad3
 
 * resistors and capacitor banks around the amplifier

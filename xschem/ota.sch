@@ -37,8 +37,8 @@ T {100 k: dc path} -900 -120 0 0 0.2 0.2 {}
 T {100 k: dc path} 900 -120 0 1 0.2 0.2 {}
 T {lz per section: zero on out pole} -1220 -500 0 0 0.2 0.2 {}
 T {lz per section: zero on out pole} 1220 -500 0 1 0.2 0.2 {}
-T {2.5 pF: sets gbw} -1220 -590 0 0 0.2 0.2 {}
-T {2.5 pF: sets gbw} 1220 -590 0 1 0.2 0.2 {}
+T {wm per section: sets gbw} -1220 -590 0 0 0.2 0.2 {}
+T {wm per section: sets gbw} 1220 -590 0 1 0.2 0.2 {}
 N -1340 -1000 -840 -1000 {lab=vdd}
 N -840 -1000 0 -1000 {lab=vdd}
 N 0 -1000 840 -1000 {lab=vdd}
@@ -455,8 +455,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1240 -630 2 1 {name=CMA
 model=cap_mim_m3_1
-W=35.17
-L=35.17
+W=wm
+L=wm
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 -740 0 0 {name=MP5B
@@ -505,8 +505,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -630 2 0 {name=CMB
 model=cap_mim_m3_1
-W=35.17
-L=35.17
+W=wm
+L=wm
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} -40 -900 0 0 {name=l1 sig_type=std_logic lab=cmo}
@@ -991,8 +991,8 @@ T {diode, MN6 35x} -110 550 0 0 0.2 0.2 {}
 T {diode, MN6 35x} 110 550 0 1 0.2 0.2 {}
 T {400 k: mean of o1} -660 860 0 0 0.2 0.2 {}
 T {400 k: mean of o1} 660 860 0 1 0.2 0.2 {}
-T {0.2 pF} -420 860 0 0 0.2 0.2 {}
-T {0.2 pF} 420 860 0 1 0.2 0.2 {}
+T {1 pF: om above its wiring; 11 wide to fit its band} -420 860 0 0 0.2 0.2 {}
+T {1 pF: om above its wiring; 11 wide to fit its band} 420 860 0 1 0.2 0.2 {}
 T {1/16 of MP5} -90 1010 0 1 0.2 0.2 {}
 T {1/16 of MP5} 90 1010 0 0 0.2 0.2 {}
 T {diode} -10 1330 0 1 0.2 0.2 {}
@@ -1242,8 +1242,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -440 820 0 0 {name=CAA
 model=cap_mim_m3_1
-W=9.81
-L=9.81
+W=11
+L=44
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 680 820 0 1 {name=RAB
@@ -1254,8 +1254,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 820 0 1 {name=CAB
 model=cap_mim_m3_1
-W=9.81
-L=9.81
+W=11
+L=44
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -60 980 0 1 {name=MP5RA

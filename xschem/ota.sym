@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname lz=@lz"
-template="name=x1 lz=1.34"
+format="@name @pinlist @symname lz=@lz wm=@wm"
+template="name=x1 lz=1.34 wm=38.5"
 }
 V {}
 S {}
@@ -43,4 +43,4 @@ L 4 0 100 0 120 {}
 T {vss} 5 80 0 0 0.2 0.2 {}
 T {@symname} -30 -140 0 0 0.3 0.3 {}
 T {@name} 85 -125 0 0 0.2 0.2 {}
-T {lz=@lz} -75 85 0 0 0.15 0.15 {}
+T {lz=@lz wm=@wm} -75 85 0 0 0.15 0.15 {}
