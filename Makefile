@@ -7,7 +7,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PRECIOUS: build/layout/%.gds
 
-.PHONY: all netlist layout extract loads response plots crossings test signoff check clean
+.PHONY: all netlist layout extract loads layout-png response plots crossings test signoff check clean
 
 all: netlist
 
@@ -42,6 +42,11 @@ loads: build/layout/loads.inc
 
 build/layout/loads.inc: build/layout/biquad3.spice build/xschem/ota.spice tools/layout_loads.py
 	python3 tools/layout_loads.py build/layout/biquad3.spice build/xschem/ota.spice $@
+
+# picture of the drawn section for the documents (needs the klayout module)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout-png: build/layout/biquad3.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/biquad3.gds biquad3 doc/layout.png 1200
 
 # the drawn section's schematic for LVS: its netlist with its leaf cells
 build/biquad3/biquad3.spice: spice/biquad3.spice build/xschem/ota.spice build/xschem/bank.spice

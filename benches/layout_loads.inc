@@ -9,11 +9,11 @@
 .param amplifier_output_wiring = 155.65f
 
 .subckt ota_wiring cmo cmr cms cza czb dna dnb dpa dpb e1 ed g6a g6b gpa gpb nb6a nb6b nba nbb o1a o1b om pb sbb se sea seb sn sp ssr sxa sxb vbp vcn vcp vnx vpv vpx vst vtap
-c0 cmo 0 281.70f
+c0 cmo 0 281.71f
 c1 cmr 0 36.39f
 c2 cms 0 67.21f
-c3 cza 0 21.07f
-c4 czb 0 20.89f
+c3 cza 0 21.10f
+c4 czb 0 20.93f
 c5 dna 0 115.53f
 c6 dnb 0 115.67f
 c7 dpa 0 221.17f
@@ -28,14 +28,14 @@ c15 nb6a 0 52.36f
 c16 nb6b 0 55.74f
 c17 nba 0 25.43f
 c18 nbb 0 33.77f
-c19 o1a 0 363.82f
-c20 o1b 0 356.92f
+c19 o1a 0 363.80f
+c20 o1b 0 356.89f
 c21 om 0 98.67f
 c22 pb 0 31.38f
 c23 sbb 0 18.26f
 c24 se 0 39.47f
 c25 sea 0 41.58f
-c26 seb 0 39.55f
+c26 seb 0 39.56f
 c27 sn 0 284.62f
 c28 sp 0 719.25f
 c29 ssr 0 16.60f

@@ -161,13 +161,22 @@ Zero left below the pole in biquads 1 and 2
    With the Miller resistor set for biquad3's load, the zero sat at 0.48 to
    0.54 of the output pole with biquad1's and biquad2's lighter loads. The
    Miller resistor's length is now a parameter of the amplifier set in each
-   biquad (0.60, 0.51 and 1.34 um), which gives 0.89 to 1.07 in all three
+   biquad (0.60, 0.51 and 1.34 um), which gave 0.89 to 1.07 in all three
    sections at the five corners (``ota`` bench, each section's own load at
    the trimmed code).
 
+Zero above the pole after the om capacitor
+   CAA and CAB load the first stage's outputs for the differential signal
+   too (om is a common-mode node), and with the larger Miller capacitors the
+   output pole fell to 420 to 750 MHz at tt; the zero-to-pole ratio rose to
+   1.22, 1.56 and 1.49 in biquads 1 to 3 and to 1.64 at ff_hot (sign-off run
+   of 75ba008). The Miller resistors are now 0.77, 0.90 and 2.09 um, which
+   gives 0.94 to 1.10 at the five corners (``ota`` bench, one run a corner,
+   biquad3 extracted).
+
 Loop gain at 3 MHz
-   Biquad3's loop gain at 3 MHz stays 13 to 19 dB against the 20 dB that was
-   planned for HD3 (``stability`` bench). Halving the Miller capacitor
+   Biquad3's loop gain at 3 MHz stays 13 to 19 dB against the project's 20 dB
+   row for HD3 (``stability`` bench). Halving the Miller capacitor
    (2.5 to 1.5 pF) added 3.9 dB but left 43 degrees of margin at ss_hot.
    Two amplifiers in parallel in biquad3, each with half the Miller
    capacitor, added 1.4 dB. With the first attempt (the Miller-compensated

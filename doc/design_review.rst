@@ -129,8 +129,10 @@ Review of the architecture
      - ``signoff/biquad3.toml`` of kind analog (DRC, LVS, its own
        stability row), and every channel bench simulates biquad3's merged
        extraction through its layout key in ``signoff/azulowpass.toml``.
-     - ``signoff run signoff/biquad3.toml``; the layout fault (an input-pair
-       piece drawn on the other side), caught by LVS.
+     - ``signoff run signoff/biquad3.toml``; the layout fault (the via2 from
+       each C2 unit strap to its bit bus left out), caught there by LVS. The
+       channel's run cannot take it: signoff refuses to simulate an
+       extraction that does not match its schematic.
 
 Review of the first landing and of the drawn core
 -------------------------------------------------
@@ -161,15 +163,16 @@ Review of the first landing and of the drawn core
      - The planted circuit fault crossed code bits in biquad3, which the
        channel no longer simulates from its netlist once biquad3 is drawn.
      - The circuit fault crosses code1 and code3 of biquad2's C2 banks (125
-       to 107 units at code 13); the layout fault is planted in the layout
-       script.
+       to 107 units at code 13); the layout fault is a patch to the layout
+       script that leaves out the via2 from each C2 unit strap to its bit
+       bus.
      - Both ``[[fault]]`` entries, caught in CI ({{fault_ripple}}).
    * - R15
      - serious
      - With biquad1's load the zero sat at 0.48 to 0.54 of the output pole;
        the row judged biquad3's load only, on a load about 10% stale.
      - The Miller resistor's length is a parameter set in each biquad
-       (0.60, 0.51 and 1.34 um); the OTA bench builds each fixture from the
+       (0.77, 0.90 and 2.09 um); the OTA bench builds each fixture from the
        biquad netlists' own networks at the trimmed code, and
        ``tests/test_sections.py`` holds the netlists to
        ``design/sections.py``.
@@ -242,3 +245,26 @@ Review of the first landing and of the drawn core
      - Stated with its run; DC-offset correction is later work.
      - The ``response`` bench prints the differential output offset with no
        input; its ten mismatch samples at tt give {{offset}}.
+   * - R24
+     - moderate
+     - The xschem sheets of ota, bank and bias were labelled netlists written
+       by a script (82 devices, 287 labels and no wire in ota.sch), which
+       nobody could edit as schematics.
+     - The three sheets are drawn as schematics (branches stacked from vdd
+       to vss, the signal path left to right, wires where the current flows,
+       each device's sizing note beside it) and are the source; the script
+       and the ``[[rebuilt]]`` entries of the sheets are gone.
+     - The netlists from the sheets pass biquad3's LVS device for device
+       (``signoff run signoff/biquad3.toml``) and every channel bench.
+   * - R25
+     - minor
+     - Documents: the review cited a bench that no row ran, several files
+       cited a plan the project does not hold, the pending list called the
+       worst figure the best, ``make response`` failed with ``PDK_ROOT``
+       unset, CI did not install NumPy, and a wall time named no machine.
+     - Figures given in place of the plan; pending rows give the worst
+       figure; the Makefile defaults ``PDK_ROOT`` as CI does and the README
+       lists the prerequisites ahead of its two commands; CI installs NumPy;
+       the README's times name the machine and its load.
+     - The ``sections`` bench runs in every sign-off through
+       ``biquad3_f0_layout``; ``.ci/run`` on a clean clone.

@@ -95,8 +95,8 @@ namespace eval ota {
         RSR   1.41  27.7    1  vss  ssr
         RB6A  0.35  109.16  2  nb6a g6a
         RB6B  0.35  109.16  2  nb6b g6b
-        RZA   5.73  1.34    1  cza  o1a
-        RZB   5.73  1.34    1  czb  o1b
+        RZA   5.73  2.09    1  cza  o1a
+        RZB   5.73  2.09    1  czb  o1b
         RX    1.41  3.25    1  sxb  sxa
         RSA   0.35  78.26   2  cms  senp
         RSB   0.35  78.26   2  cms  senn

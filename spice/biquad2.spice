@@ -6,7 +6,7 @@
 * wiring (stability bench), the resistor places the zero on the output pole
 * (ota bench)
 .param biquad2_wm = 41.7
-.param biquad2_lz = 0.51
+.param biquad2_lz = 0.90
 
 .subckt biquad2 inp inn outp outn otap otan code0 code1 code2 code3 code4 vcm ibias vdd vss
 xnetwork inp inn outp outn gp gn code0 code1 code2 code3 code4 vdd vss biquad2_network

@@ -6,7 +6,7 @@
 * wiring (stability bench), the resistor places the zero on the output pole
 * (ota bench)
 .param biquad3_wm = 38.5
-.param biquad3_lz = 1.34
+.param biquad3_lz = 2.09
 
 .subckt biquad3 inp inn outp outn otap otan code0 code1 code2 code3 code4 vcm ibias vdd vss
 xnetwork inp inn outp outn gp gn code0 code1 code2 code3 code4 vdd vss biquad3_network

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname lz=@lz wm=@wm"
-template="name=x1 lz=1.34 wm=38.5"
+template="name=x1 lz=2.09 wm=38.5"
 }
 V {}
 S {}
