@@ -170,9 +170,14 @@ Zero above the pole after the om capacitor
    too (om is a common-mode node), and with the larger Miller capacitors the
    output pole fell to 420 to 750 MHz at tt; the zero-to-pole ratio rose to
    1.22, 1.56 and 1.49 in biquads 1 to 3 and to 1.64 at ff_hot (sign-off run
-   of 75ba008). The Miller resistors are now 0.77, 0.90 and 2.09 um, which
-   gives 0.94 to 1.10 at the five corners (``ota`` bench, one run a corner,
-   biquad3 extracted).
+   of 75ba008). The Miller resistors went to 0.77, 0.90 and 2.09 um, which
+   gave 0.94 to 1.10 at the five corners (``ota`` bench, one run a corner,
+   biquad3 extracted). At the crossed corners biquad1's ratio then spanned
+   0.725 (ss, passives high, 1.98 V, -40 C) to 1.423 (ff, passives low,
+   1.62 V, 85 C), a span of 1.96 against the window's 2.0, so its resistor
+   went to 0.785 um to centre it: 0.716 to 1.398 at the crossings and 0.94
+   to 1.10 at the five corners (``ota`` bench runs of the crossings and of
+   the corners).
 
 Loop gain at 3 MHz
    Biquad3's loop gain at 3 MHz stays 13 to 19 dB against the project's 20 dB

@@ -172,7 +172,7 @@ Review of the first landing and of the drawn core
      - With biquad1's load the zero sat at 0.48 to 0.54 of the output pole;
        the row judged biquad3's load only, on a load about 10% stale.
      - The Miller resistor's length is a parameter set in each biquad
-       (0.77, 0.90 and 2.09 um); the OTA bench builds each fixture from the
+       (0.785, 0.90 and 2.09 um); the OTA bench builds each fixture from the
        biquad netlists' own networks at the trimmed code, and
        ``tests/test_sections.py`` holds the netlists to
        ``design/sections.py``.
