@@ -60,18 +60,22 @@ build/biquad3/biquad3_schematic.spice: spice/biquad3.spice
 	sed -e 's/^\.subckt biquad3 /.subckt biquad3_schematic /' -e 's/^\.ends biquad3$$/.ends biquad3_schematic/' \
 	    -e '/^\.subckt biquad3_network/,$$d' -e '/^\.param/d' $< > $@
 
+# what every channel bench needs: the leaf netlists, and biquad3 drawn,
+# extracted and netlisted for its comparison
+CHANNEL := netlist layout extract build/biquad3/biquad3.spice build/biquad3/biquad3_schematic.spice
+
 # the trimmed response at typical
-response: netlist
+response: $(CHANNEL)
 	signoff sim $(CONFIG) response --corner tt --samples 0
 
 # datasheet curves and code table into doc/
-plots: netlist
+plots: $(CHANNEL)
 	signoff sim $(CONFIG) curves --corner tt --samples 0
 
 # each block's bench once at the crossings of the supply, temperature and
 # process ranges that the locked corners leave out; the record goes to doc/
 CROSSINGS := ss_low_cold,ss_cold_high,ff_hot_low,ff_high_hot_low,ff_nom_hot_low
-crossings: netlist layout extract build/biquad3/biquad3.spice build/biquad3/biquad3_schematic.spice
+crossings: $(CHANNEL)
 	mkdir -p build
 	status=0; \
 	signoff sim design/crossings/crossings.toml ota bank bias response stability hd3 \
@@ -83,7 +87,7 @@ crossings: netlist layout extract build/biquad3/biquad3.spice build/biquad3/biqu
 test: netlist build/biquad3/biquad3_schematic.spice
 	python3 -m pytest -q -p no:cacheprovider tester tests
 
-signoff: netlist layout extract loads build/biquad3/biquad3.spice build/biquad3/biquad3_schematic.spice
+signoff: $(CHANNEL) loads
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -1,11 +1,12 @@
-azulowpass datasheet curves: response at code 13 and the edge at every code, tt
+azulowpass datasheet curves: response at code 12 and the edge at every code, tt
 .include spice/biquad1.spice
 .include spice/biquad2.spice
 .include spice/biquad3.spice
 .include spice/azulowpass.spice
 .include benches/channel.inc
 .include benches/wires.inc
-.param code=13
+* code 12 is the code that the trim keeps at tt (response bench)
+.param code=12
 
 vsupply vdd 0 dc {vdd}
 ibench vdd ibias dc 20u

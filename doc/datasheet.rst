@@ -71,13 +71,15 @@ differentially:
 
 ``tester/trim.py`` is the production tester; ``tester/README.rst`` gives its
 use and exit codes. A step moves the edge by about 2.3% (3% near code 4). In
-the sign-off run (schematic) the trim kept code 13 at tt, 4 at the ss corners
-and 27 at the ff corners.
+the sign-off run of ca3c0ac (biquad3 extracted, biquad1 and biquad2 on the
+schematic) the trim kept code 12 at tt, 3 at the ss corners and 26 at the ff
+corners.
 
 Code table
 ----------
 
--3 dB edge against code at tt, 27 C and 1.8 V:
+-3 dB edge against code at tt, 27 C and 1.8 V (curves bench, biquad3
+extracted, biquad1 and biquad2 on the schematic):
 
 .. include:: code_table.rst
 
@@ -88,5 +90,17 @@ Response
 
 .. image:: response.png
 
-The response at code 13 and tt, with the blocker frequency (5.25 MHz) and the
-edge (3.8 MHz) marked.
+The response at code 12, the trimmed code, at tt (curves bench, biquad3
+extracted), with the blocker frequency (5.25 MHz) and the edge (3.8 MHz)
+marked. The code table and both plots are written by ``make plots``.
+
+Layout
+------
+
+.. image:: layout.png
+
+biquad3 drawn in Magic (``layout/biquad3.tcl``): 1894.8 by 822.8 um
+(1.559 mm^2), the two C1 half banks either side of the amplifier, the C2
+banks and the resistor row below it. DRC is clean and LVS matches (sign-off
+run of ca3c0ac); every channel figure is taken on its extraction. The
+picture is written by ``make layout-png``.

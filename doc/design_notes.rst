@@ -259,19 +259,21 @@ Bit nets coupled to the switched plate
    metal2 under a vss plane, and li and metal1 tied to the gate strap cover
    every gate of the native switches. The coupling fell to 12 fF per C2 bank
    and 0.2 pF per C1 half, and the shift to -0.20% at tt, -0.25% at ss_hot
-   and -0.15% at ff_cold. Most of what remains comes from the amplifier's
-   inner wiring, which the schematic sections carry as capacitance to
-   ground.
+   and -0.15% at ff_cold (``sections`` bench, one run a corner). With the
+   amplifier changes that followed it is -0.09 to -0.32% over the five
+   corners (sign-off run of ca3c0ac). Most of what remains comes from the
+   amplifier's inner wiring, which the schematic sections carry as
+   capacitance to ground.
 
 Wiring on the common-mode actuator node
    With the section drawn, about 80 fF of wiring on the amplifier's om node
-   (the first stage's output common mode, sensed by RAA and RAB, which
-   drives the output-stage replica of the common-mode loop) gave that loop a
-   resonance between 6 and 10 MHz; the extracted channel's common-mode margin fell to 9 degrees and
-   start-up latched at ss_cold (``stability`` and ``startup`` benches, CI
-   run of 22e53fe). CAA and CAB, 1 pF each from o1a and o1b to om, now set
-   that node's pole well above the wiring; the margin at ss_cold came back
-   above 75 degrees and the start-up error to about 2 mV.
+   (the first stage's output common mode, sensed by RAA and RAB, which drives
+   the output-stage replica of the common-mode loop) gave that loop a
+   resonance between 6 and 10 MHz; the extracted channel's common-mode margin
+   fell to 9 degrees and start-up latched at ss_cold (``stability`` and
+   ``startup`` benches, CI run of 22e53fe). CAA and CAB, 1 pF each from o1a
+   and o1b to om, now set that node's pole well above the wiring; the margin
+   at ss_cold came back above 75 degrees and the start-up error to about 2 mV.
 
 Output wiring against the differential margin
    The outputs and virtual grounds carry about 0.8 pF and 0.35 pF of wiring
@@ -279,7 +281,8 @@ Output wiring against the differential margin
    biquad1 and biquad2 fell to 37 degrees of differential margin at ff_cold
    (``stability`` bench, CI run of 22e53fe). The Miller capacitor is now a
    parameter of the amplifier set in each section (4.5, 3.5 and 3.0 pF),
-   with the Miller resistor retuned for the zero.
+   with the Miller resistor retuned for the zero; the differential margin
+   is now 54.5 degrees worst, at ss_cold (sign-off run of ca3c0ac).
 
 Larger capacitors in the amplifier's floor plan
    A 1 pF CAA drawn square widened the first band past the amplifier's

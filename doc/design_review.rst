@@ -25,17 +25,18 @@ Review of the architecture
      - Covered by
    * - R1
      - fatal
-     - Noise. R3 and the OTA's input noise see each section's noise gain,
-       which peaks with Q (about 120 at 3.7 MHz in biquad3). At the first
-       draft's impedances (4 to 24 kohm) the three R3 pairs alone gave
-       200 uVrms at tt against 100 uVrms.
+     - Noise. R3 and the OTA's input noise see each section's noise gain, which
+       peaks with Q (about 120 at 3.7 MHz in biquad3). At the first draft's
+       impedances (4 to 24 kohm) the three R3 pairs alone gave 200 uVrms at tt
+       against 100 uVrms.
      - Impedance level lowered (R 330 ohm to 3.5 kohm, about 2.3 nF of MIM),
        all the gain in biquad1, PMOS coupling capacitors of 10 pF. The OTA's
-       input noise is {{noise_ota}} per side, far above the 1.5 nV/rtHz
-       that was budgeted, mostly the coupling networks' kT/C; the channel
-       meets its noise row with it ({{noise_worst}}).
-     - ``noise`` row at every corner (tt and ss_hot included). The noise
-       bench prints its largest contributors by device.
+       input noise is 18.7 nV/rtHz at 10 kHz at tt (``ota`` bench, sign-off run
+       of ca3c0ac) per side, far above the 1.5 nV/rtHz that was budgeted,
+       mostly the coupling networks' kT/C; the channel meets its noise row with
+       it (64.4 uVrms at ss_hot, same run).
+     - ``noise`` row at every corner (tt and ss_hot included). The noise bench
+       prints its largest contributors by device.
    * - R2
      - serious
      - Bank switches at ss_cold and 1.62 V. At vcm an nfet_01v8_lvt with its
@@ -49,35 +50,34 @@ Review of the architecture
      - serious
      - Finite OTA gain and bandwidth shift biquad3's f0 far more than the
        others', and one shared code cannot realign them.
-     - Section values pre-distorted for the OTA measured at tt. The OTA
-       reaches {{ft_ss_hot}} at ss_hot with biquad3's load, short of the
-       1 GHz that was budgeted, and the response rows hold at every corner
-       with it.
+     - Section values pre-distorted for the OTA measured at tt. The OTA reaches
+       412 MHz (sign-off run of ca3c0ac) at ss_hot with biquad3's load, short
+       of the 1 GHz that was budgeted, and the response rows hold at every
+       corner with it.
      - ``ota`` block bench at every corner (f_t, loaded gain, zero-to-pole
-       ratio per section); ``sections`` bench (``biquad3_f0_layout``);
-       ripple and edge rows at ss_hot.
+       ratio per section); ``sections`` bench (``biquad3_f0_layout``); ripple
+       and edge rows at ss_hot.
    * - R4
      - serious
      - The worst stability case is biquad1 (light load, feedback factor near
-       0.8), and the common-mode loop has an unplanned pole at the sense
-       node.
-     - Both margins checked in every biquad at codes 0 and 31; sense
-       resistors shunted by MIM; a dominant pole in the common-mode loop.
-     - ``stability_dm`` and ``stability_cm`` rows, all three biquads, codes
-       0 and 31, every corner.
+       0.8), and the common-mode loop has an unplanned pole at the sense node.
+     - Both margins checked in every biquad at codes 0 and 31; sense resistors
+       shunted by MIM; a dominant pole in the common-mode loop.
+     - ``stability_dm`` and ``stability_cm`` rows, all three biquads, codes 0
+       and 31, every corner.
    * - R5
      - serious
      - Small MIM units move more at the capacitor corners, so a C2 built from
        small units shifts biquad3's f0 against the others.
-     - Every C2 of the channel is built from one 7.2 um unit and every C1
-       from one 20 um unit, so the shift is common and trimmed out.
+     - Every C2 of the channel is built from one 7.2 um unit and every C1 from
+       one 20 um unit, so the shift is common and trimmed out.
      - Response rows at ff_cold and ss_cold; ``trim_code`` at every corner.
    * - R6
      - minor
      - A five-step binary search ends next to the crossing, not on the nearer
        code, which costs up to a whole step.
-     - The trim tester compares the codes either side of the crossing and
-       keeps the nearer.
+     - The trim tester compares the codes either side of the crossing and keeps
+       the nearer.
      - ``tester/test_trim.py`` (crossing 0.8 of a step from a code, both
        orders); edge rows at ss_cold and ss_hot.
    * - R7
@@ -100,39 +100,40 @@ Review of the architecture
      - Wall and CPU time of the whole CI run, recorded in the README.
    * - R10
      - fatal
-     - With its first-stage pole cancelled the OTA is a single
-       transconductance into a resistive load, so biquad3's loop gain at
-       3 MHz would be near -10 dB and 23 dB at DC, and biquad3 could not
-       realise its f0 or Q.
+     - With its first-stage pole cancelled the OTA is a single transconductance
+       into a resistive load, so biquad3's loop gain at 3 MHz would be near -10
+       dB and 23 dB at DC, and biquad3 could not realise its f0 or Q.
      - The OTA has a real dominant pole (Miller capacitor across the second
        stage) and the second stage's left-half-plane zero is placed on the
-       remaining pole. Biquad3's loop gain at 3 MHz stays below the 20 dB
-       budget ({{lg3}}); after three attempts the row stands out of reach.
+       remaining pole. Biquad3's loop gain at 3 MHz stays below the project's
+       20 dB row (11.0 dB at ss_hot to 17.4 dB at ff_cold, sign-off run of
+       ca3c0ac); after three recorded attempts (``doc/attempts/``) the row
+       stands out of reach.
      - The project's own ``loop_gain_dc`` and ``loop_gain_3mhz`` rows
        (``stability`` bench); ``loop_gain_3mhz`` is in ``signoff/pending``.
    * - R11
      - serious
-     - vcm feeds the input common mode through the mixer, so at power-up
-       with biquad1's outputs at 0 V an unbuffered divider collapses and holds
-       the channel off, while a bench with an ideal copy of vcm passes.
-     - vcm is buffered by a transistor amplifier that sources and sinks
-       1 mA and is decoupled by 98 pF; every bench takes its input common
-       mode from the port itself. Steering pairs let each OTA tail keep
-       control outside its input range.
-     - ``startup`` row; the project's own ``vcm_source`` and ``vcm_sink``
-       rows (``bias`` bench); ``function`` at every corner.
+     - vcm feeds the input common mode through the mixer, so at power-up with
+       biquad1's outputs at 0 V an unbuffered divider collapses and holds the
+       channel off, while a bench with an ideal copy of vcm passes.
+     - vcm is buffered by a transistor amplifier that sources and sinks 1 mA
+       and is decoupled by 98 pF; every bench takes its input common mode from
+       the port itself. Steering pairs let each OTA tail keep control outside
+       its input range.
+     - ``startup`` row; the project's own ``vcm_source`` and ``vcm_sink`` rows
+       (``bias`` bench); ``function`` at every corner.
    * - R12
      - serious
-     - No configuration held biquad3's layout to DRC, LVS and extraction, so
-       a layout fault, or a build that quietly uses the schematic, passed
-       every row.
-     - ``signoff/biquad3.toml`` of kind analog (DRC, LVS, its own
-       stability row), and every channel bench simulates biquad3's merged
-       extraction through its layout key in ``signoff/azulowpass.toml``.
+     - No configuration held biquad3's layout to DRC, LVS and extraction, so a
+       layout fault, or a build that quietly uses the schematic, passed every
+       row.
+     - ``signoff/biquad3.toml`` of kind analog (DRC, LVS, its own stability
+       row), and every channel bench simulates biquad3's merged extraction
+       through its layout key in ``signoff/azulowpass.toml``.
      - ``signoff run signoff/biquad3.toml``; the layout fault (the via2 from
        each C2 unit strap to its bit bus left out), caught there by LVS. The
-       channel's run cannot take it: signoff refuses to simulate an
-       extraction that does not match its schematic.
+       channel's run cannot take it: signoff refuses to simulate an extraction
+       that does not match its schematic.
 
 Review of the first landing and of the drawn core
 -------------------------------------------------
@@ -152,77 +153,90 @@ Review of the first landing and of the drawn core
        subcircuits, which a drawn block's LVS refuses, and with biquad3
        extracted the stability bench could no longer open its loops.
      - No ideal element in any subcircuit. Each biquad brings its amplifier
-       outputs (otap, otan) and its network outputs (outp, outn) out as a
-       port pair that the top joins by net; the stability bench builds its
-       own top with its probes between the pairs. Wire estimates are bench
-       includes (``benches/wires.inc``, ``benches/layout_loads.inc``).
-     - ``stability_dm``, ``stability_cm`` and ``loop_gain_dc`` on the
-       channel with the extracted biquad3; biquad3's LVS.
+       outputs (otap, otan) and its network outputs (outp, outn) out as a port
+       pair that the top joins by net; the stability bench builds its own top
+       with its probes between the pairs. Wire estimates are bench includes
+       (``benches/wires.inc``, ``benches/layout_loads.inc``).
+     - ``stability_dm``, ``stability_cm`` and ``loop_gain_dc`` on the channel
+       with the extracted biquad3; biquad3's LVS.
    * - R14
      - serious
      - The planted circuit fault crossed code bits in biquad3, which the
        channel no longer simulates from its netlist once biquad3 is drawn.
-     - The circuit fault crosses code1 and code3 of biquad2's C2 banks (125
-       to 107 units at code 13); the layout fault is a patch to the layout
-       script that leaves out the via2 from each C2 unit strap to its bit
-       bus.
-     - Both ``[[fault]]`` entries, caught in CI ({{fault_ripple}}).
+     - The circuit fault crosses code1 and code3 of biquad2's C2 banks (125 to
+       107 units at code 13); the layout fault is a patch to the layout script
+       that leaves out the via2 from each C2 unit strap to its bit bus.
+     - Both ``[[fault]]`` entries, caught in CI (ripple 2.26 dB at tt in the
+       channel's run; LVS in biquad3's run; sign-off run of ca3c0ac).
    * - R15
      - serious
-     - With biquad1's load the zero sat at 0.48 to 0.54 of the output pole;
-       the row judged biquad3's load only, on a load about 10% stale.
-     - The Miller resistor's length is a parameter set in each biquad
-       (0.785, 0.90 and 2.09 um); the OTA bench builds each fixture from the
-       biquad netlists' own networks at the trimmed code, and
-       ``tests/test_sections.py`` holds the netlists to
-       ``design/sections.py``.
-     - ``ota_zero_pole``, every section at every corner ({{zp_range}}).
+     - With biquad1's load the zero sat at 0.48 to 0.54 of the output pole; the
+       row judged biquad3's load only, on a load about 10% stale.
+     - The Miller resistor's length is a parameter set in each biquad (0.785,
+       0.90 and 2.09 um); the OTA bench builds each fixture from the biquad
+       netlists' own networks at the trimmed code, and
+       ``tests/test_sections.py`` holds the netlists to ``design/sections.py``.
+     - ``ota_zero_pole``, every section at every corner (0.94 to 1.10 in the
+       sign-off run of ca3c0ac; 0.72 to 1.40 at the crossed corners).
    * - R16
      - moderate
      - Every C1 bank had its bottom plates on one A node and its switch
        junctions on the other.
-     - Each C1 is two half banks of opposite orientation (biquad1 and
-       biquad2 moved to even LSBs of 4 and 6 units).
+     - Each C1 is two half banks of opposite orientation (biquad1 and biquad2
+       moved to even LSBs of 4 and 6 units).
      - ``tests/test_sections.py``; biquad3's LVS (431 fixed units each way);
        response rows.
    * - R17
      - moderate
      - The pfet cascodes sat 19 mV from triode at ff_hot.
      - Wider cascodes, rebalanced level shifts, a lower tail headroom and a
-       wider output pfet give every signal-path device at least 100 mV at
-       the five corners. At the crossed corners where the passives go
-       against the transistors the level shifts, a fixed bench current times
-       a res_high_po, move by about 15% and the margin falls to
-       {{sat_cross}}; that stands in ``signoff/pending``.
-     - ``ota_saturation`` (the ``ota`` bench prints the smallest margin and
-       the device), every corner; ``make crossings``.
+       wider output pfet give every signal-path device at least 100 mV at the
+       five corners. At the crossed corners where the passives go against the
+       transistors the level shifts, a fixed bench current times a res_high_po,
+       move by about 15% and the margin falls to 7.8 mV (biquad2's pfet
+       cascode, ff with the passives high, 1.62 V, 85 C) and 69 mV (biquad1's
+       nfet pair, ss with the passives low, 1.62 V, -40 C). After three
+       recorded attempts (``doc/attempts/``) that miss stands in
+       ``signoff/pending``; a level that holds there needs a bias current
+       referred to a res_high_po.
+     - ``ota_saturation`` (the ``ota`` bench prints the smallest margin and the
+       device), every corner; ``make crossings``.
    * - R18
      - moderate
-     - A strip contact of one length adds more to a small unit than to a
-       large one, so the extraction would move biquad3 against the schematic
+     - A strip contact of one length adds more to a small unit than to a large
+       one, so the extraction would move biquad3 against the schematic
        sections.
      - Strips of one plate fraction, no strap over a plate, and the schematic
        sections carry the drawn section's per-unit excess and wiring
        (``benches/layout_loads.inc``, written from the extraction and held
-       equal to it by signoff). {{f0_fix}}
+       equal to it by signoff). The first extraction read 1.2% low at tt; with
+       vss shields on the bit buses, trunks and row gaps the shift is -0.09 to
+       -0.32% over the five corners (sign-off run of ca3c0ac).
      - ``biquad3_f0_layout`` (extracted against schematic with those loads,
        within 0.5% at every corner); ripple rows.
    * - R19
      - moderate
      - Magic extracts every finger as its own device, which would make the
        transient benches many times slower.
-     - The channel takes biquad3 from a merged extraction
-       (``ext2spice merge aggressive``, {{device_count}}), each bit's switch
-       is one wide device, and the layout fault is one that LVS catches.
+     - The channel takes biquad3 from a merged extraction (``ext2spice merge
+       aggressive``, 1,644 fingers merged, 174 transistors left), each bit's
+       switch is one wide device, and the layout fault is one that LVS catches.
      - CI wall and CPU time in the README.
    * - R20
      - moderate
      - Crossed corners: biquad1's DC loop gain was 36 dB at ff with the
        passives high, 1.62 V and 85 C.
-     - Mended by the cascode and output-stage changes ({{lgdc_cross}}). The
+     - Mended by the cascode and output-stage changes (42.1 dB at ff with the
+       passives high, 1.62 V and 85 C, ``make crossings`` on ca3c0ac). In the
+       same record every channel row holds at the crossings (gain 17.50 dB
+       worst, at ss with the passives low, 1.62 V and -40 C; HD3 -52.5 dBc
+       worst); biquad1's Miller resistor centres the zero-to-pole ratio over
+       them (0.72 to 1.40). The amplifier's margin to saturation (7.8 mV worst)
+       and biquad3's loop gain at 3 MHz (11.5 dB worst) miss there. The
        crossings are run once outside CI (``make crossings``, recorded in
        ``doc/crossings.txt``); the locked corners stay.
-     - ``doc/crossings.txt``; misses listed in ``signoff/pending``.
+     - ``doc/crossings.txt``; its misses, each with three recorded attempts,
+       are listed in ``signoff/pending``.
    * - R21
      - minor
      - The start-up bench held code 13 at every corner.
@@ -231,40 +245,40 @@ Review of the first landing and of the drawn core
    * - R22
      - serious
      - Common-mode loops under mismatch: five of six samples at ss_cold fell
-       under 45 degrees, because the loop gain lay near 0 dB from 2 to
-       10 MHz.
+       under 45 degrees, because the loop gain lay near 0 dB from 2 to 10 MHz.
      - The error amplifier is degenerated (10 kohm, 6 uA tail), so each loop
        crosses once near 1 to 2 MHz; the network's own positive common-mode
        path stays below -5 dB.
      - The project's ``stability_cm_mismatch`` row (six samples at ss_cold,
-       {{cm_mm}}).
+       46.1 deg worst, sample 6, sign-off run of ca3c0ac).
    * - R23
      - minor
      - Output offset: biquad1 dominates, about 31 mV 3-sigma differential at
        tt, with no row.
      - Stated with its run; DC-offset correction is later work.
      - The ``response`` bench prints the differential output offset with no
-       input; its ten mismatch samples at tt give {{offset}}.
+       input; its ten mismatch samples at tt give -46.2 to +18.1 mV, standard
+       deviation 18.3 mV (sign-off run of ca3c0ac).
    * - R24
      - moderate
      - The xschem sheets of ota, bank and bias were labelled netlists written
        by a script (82 devices, 287 labels and no wire in ota.sch), which
        nobody could edit as schematics.
-     - The three sheets are drawn as schematics (branches stacked from vdd
-       to vss, the signal path left to right, wires where the current flows,
-       each device's sizing note beside it) and are the source; the script
-       and the ``[[rebuilt]]`` entries of the sheets are gone.
+     - The three sheets are drawn as schematics (branches stacked from vdd to
+       vss, the signal path left to right, wires where the current flows, each
+       device's sizing note beside it) and are the source; the script and the
+       ``[[rebuilt]]`` entries of the sheets are gone.
      - The netlists from the sheets pass biquad3's LVS device for device
        (``signoff run signoff/biquad3.toml``) and every channel bench.
    * - R25
      - minor
-     - Documents: the review cited a bench that no row ran, several files
-       cited a plan the project does not hold, the pending list called the
-       worst figure the best, ``make response`` failed with ``PDK_ROOT``
-       unset, CI did not install NumPy, and a wall time named no machine.
-     - Figures given in place of the plan; pending rows give the worst
-       figure; the Makefile defaults ``PDK_ROOT`` as CI does and the README
-       lists the prerequisites ahead of its two commands; CI installs NumPy;
-       the README's times name the machine and its load.
+     - Documents: the review cited a bench that no row ran, several files cited
+       a plan the project does not hold, the pending list called the worst
+       figure the best, ``make response`` failed with ``PDK_ROOT`` unset, CI
+       did not install NumPy, and a wall time named no machine.
+     - Figures given in place of the plan; pending rows give the worst figure;
+       the Makefile defaults ``PDK_ROOT`` as CI does and the README lists the
+       prerequisites ahead of its two commands; CI installs NumPy; the README's
+       times name the machine and its load.
      - The ``sections`` bench runs in every sign-off through
        ``biquad3_f0_layout``; ``.ci/run`` on a clean clone.

@@ -25,60 +25,122 @@ and a pfet_01v8 pair in one branch, so one current gives gm_n + gm_p; the
 PMOS gates are coupled through MIM capacitors because both pairs cannot share
 one gate level at 1.62 V. Its second stage is a push-pull common source
 compensated by a Miller capacitor, whose series resistor places a
-left-half-plane zero on the remaining pole, which extends the bandwidth
-without extra current. Every capacitor of the channel carries a 5-bit
-binary cap_mim_m3_1 bank with native-nfet transmission gates; every resistor
-is res_high_po.
+left-half-plane zero on the remaining pole; both are set per section. Every
+capacitor of the channel carries a 5-bit binary cap_mim_m3_1 bank with
+native-nfet transmission gates; every resistor is res_high_po. The channel
+has no logic (the trim code is a static pin bus), so no logic bench, flow or
+logic fault applies to it.
+
+## Views
+
+| Part | Source | Simulated as |
+|---|---|---|
+| `ota`, `bank`, `bias` | xschem schematics in `xschem/` | netlists from the sheets, with junction areas |
+| `biquad1`, `biquad2`, `azulowpass` | hand-written SPICE in `spice/` | schematic, with the drawn section's wiring as bench loads |
+| `biquad3` | `spice/biquad3.spice`, drawn by `layout/biquad3.tcl` (Magic) | its extraction, parallel fingers merged (`layout/extract.tcl`) |
+
+Every channel bench simulates biquad3's extraction beside biquad1 and
+biquad2 on the schematic. The schematic sections carry the wiring and the
+per-unit capacitor excess that the extraction gives for the same nets
+(`benches/layout_loads.inc`, written from the extraction by
+`tools/layout_loads.py`; signoff holds it equal to a fresh build). The drawn
+biquad3 measures 1894.8 by 822.8 um (1.559 mm^2), most of it the two C1
+half banks either side of the amplifier:
+
+![biquad3 layout](doc/layout.png)
+
+`signoff run signoff/biquad3.toml` holds the layout to DRC (clean), LVS
+(234 devices and 15 ports match) and its own stability row on the
+extraction, biquad3 alone with its 2 pF load at codes 0, 13 and 31
+(differential margin 54.0 deg worst, at ss_cold); its planted layout fault
+is caught by LVS. It ends `SIGNOFF PASS` (run of ca3c0ac). The merged
+extraction keeps 174 transistors (Magic merged 1,644 parallel fingers) and
+every MIM unit as its own device.
 
 ## Results
 
-Every figure below comes from one run of `make check` on a clean clone of
-commit ec8816f (`signoff run signoff/azulowpass.toml`, report in
-`build/signoff/azulowpass/report.json`), on the schematic: the leaf cells
-netlisted from xschem with junction areas, the hierarchy with estimated wire
-loads, and no layout extracted yet. Rows are taken after the trim with the
-code held; "worst" is over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot), mismatch rows over ten fixed-seed samples at tt.
+Every figure below comes from one `signoff run signoff/azulowpass.toml` in
+the working tree of commit ca3c0ac (report in
+`build/signoff/azulowpass/report.json`). Channel rows are taken on biquad3's
+extraction with biquad1 and biquad2 on the schematic, after the trim with
+the code held; block rows (OTA, bank, bias) on the schematic leaf cells,
+with each section's own load. "Worst" is over the five corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot); mismatch rows are over ten fixed-seed
+samples at tt, and the common-mode mismatch row over six at ss_cold.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| -3 dB edge | 3.42 to 4.18 MHz | 3.796 MHz | 3.611 MHz (ss_hot), 3.933 MHz (ff_cold) | met |
-| edge within 5% (stretch) | 3.61 to 3.99 MHz | 3.796 MHz | 3.611 MHz (ss_hot) | met |
-| ripple, DC to 3.0 MHz | at most 1.5 dB | 0.54 dB | 0.85 dB (ff_cold) | met |
-| rejection at 5.25 MHz | at least 20 dB | 31.9 dB | 29.4 dB (ff_cold) | met |
-| DC gain | 17 to 19 dB | 17.96 dB | 17.35 dB (ff_cold), 18.42 dB (ss_hot) | met |
-| input noise, 10 kHz to 3.8 MHz | at most 100 uVrms | 48.7 uVrms | 66.5 uVrms (ss_hot) | met |
-| HD3, 1 MHz, 1.0 Vppd, 1.62 V | at most -50 dBc | -64.8 dBc | -56.6 dBc (ff_cold) | met |
-| HD3 (stretch) | at most -60 dBc | -64.8 dBc | -56.6 dBc (ff_cold) | missed at ss_cold and ff_cold |
-| power | at most 25 mW (tt) | 17.7 mW | | met |
-| trim code | 1 to 30 | 13 | 4 (ss), 27 (ff) | met |
-| edge, mismatch | 3.42 to 4.18 MHz | | 3.781 to 3.805 MHz | met |
-| ripple, mismatch | at most 1.5 dB | | 0.556 dB | met |
-| rejection, mismatch | at least 20 dB | | 31.7 dB | met |
-| gain, mismatch | 17 to 19 dB | | 17.90 to 18.12 dB | met |
-| trim code, mismatch | 1 to 30 | | 13 in every sample | met |
-| function: 1 MHz over a 5.25 MHz blocker | at least 20 dB | 32.3 dB | 30.2 dB (ff_cold) | met |
-| differential phase margin, trimmed code and codes 0, 31 | at least 45 deg | 62.9 deg | 58.9 deg (ff_cold) | met |
-| common-mode phase margin, same codes | at least 45 deg | 70.7 deg | 46.6 deg (ss_cold) | met |
-| start-up, common-mode error 10 us after the ramp | at most 50 mV | 2.9 mV | 4.5 mV (ff_hot) | met |
-| model against transistors, edge | at most 3% | | | not built |
-| loop gain at DC (project row) | at least 40 dB | 43.4 dB | 40.7 dB (ss_hot) | met |
-| loop gain of biquad3 at 3 MHz (project row) | at least 20 dB | 16.0 dB | 12.4 dB (ss_hot) | open |
-| vcm shift, 1 mA out / in (project rows) | at most 30 mV | 0.4 / 12.4 mV | 0.8 / 14.1 mV | met |
-| bank R_on C, C2 / C1 (project rows) | 0.1 / 2 ns | 0.053 / 0.37 ns | 0.087 / 0.59 ns (ss_hot) | met |
-| OTA zero over pole (project row) | 0.7 to 1.4 | 1.00 | 0.92 (ss_cold), 1.10 (ff_hot) | met |
+| Row | Limit | tt | Worst (corner) | View | Status |
+|---|---|---|---|---|---|
+| -3 dB edge | 3.42 to 4.18 MHz | 3.808 MHz | 3.641 MHz (ss_hot), 3.926 MHz (ff_cold) | channel | met |
+| edge within 5% (stretch) | 3.61 to 3.99 MHz | 3.808 MHz | 3.641 MHz (ss_hot) | channel | met |
+| ripple, DC to 3.0 MHz | at most 1.5 dB | 0.585 dB | 0.810 dB (ss_hot) | channel | met |
+| rejection at 5.25 MHz | at least 20 dB | 31.8 dB | 29.6 dB (ff_cold) | channel | met |
+| DC gain | 17 to 19 dB | 17.99 dB | 17.54 dB (ff_cold), 18.32 dB (ss_hot) | channel | met |
+| input noise, 10 kHz to 3.8 MHz | at most 100 uVrms | 47.9 uVrms | 64.4 uVrms (ss_hot) | channel | met |
+| HD3, 1 MHz, 1.0 Vppd, 1.62 V | at most -50 dBc | -62.2 dBc | -52.5 dBc (ss_cold) | channel | met |
+| HD3 (stretch) | at most -60 dBc | -62.2 dBc | -52.5 dBc (ss_cold) | channel | missed at ss_cold, ss_hot, ff_cold |
+| power | at most 25 mW (tt) | 17.4 mW | | channel | met |
+| trim code | 1 to 30 | 12 | 3 (ss), 26 (ff) | channel | met |
+| edge, mismatch | 3.42 to 4.18 MHz | | 3.779 to 3.822 MHz | channel | met |
+| ripple, mismatch | at most 1.5 dB | | 0.531 to 0.711 dB | channel | met |
+| rejection, mismatch | at least 20 dB | | 31.5 to 32.1 dB | channel | met |
+| gain, mismatch | 17 to 19 dB | | 17.86 to 18.07 dB | channel | met |
+| trim code, mismatch | 1 to 30 | | 12 in every sample | channel | met |
+| function: 1 MHz over a 5.25 MHz blocker | at least 20 dB | 32.2 dB | 30.3 dB (ff_cold) | channel | met |
+| differential phase margin, trimmed code and codes 0, 31 | at least 45 deg | 57.4 deg | 54.5 deg (ss_cold) | channel | met |
+| common-mode phase margin, same codes | at least 45 deg | 78.0 deg | 75.2 deg (ss_cold) | channel | met |
+| start-up, common-mode error 10 us after the ramp, codes 0 and 31 | at most 50 mV | 3.7 mV | 5.6 mV (ff_hot) | channel | met |
+| model against transistors, edge | at most 3% | | | model | not built |
+| loop gain at DC (project row) | at least 40 dB | 46.3 dB | 44.7 dB (ss_hot) | channel | met |
+| loop gain of biquad3 at 3 MHz (project row) | at least 20 dB | 14.4 dB | 11.0 dB (ss_hot) | channel | open, out of reach after three attempts |
+| common-mode margin, six mismatch samples at ss_cold (project row) | at least 45 deg | | 46.1 deg (sample 6) | channel | met |
+| biquad3's f0, extracted over schematic (project row) | -0.5 to 0.5% | -0.20% | -0.32% (ss_cold) | biquad3 extracted against its schematic | met |
+| vcm shift, 1 mA out / in (project rows) | at most 30 mV | 0.39 / 12.4 mV | 0.77 mV (ff_hot) / 14.1 mV (ss_hot) | bias block | met |
+| bank R_on C, C2 / C1 (project rows) | 0.1 / 2 ns | 0.054 / 0.37 ns | 0.087 / 0.58 ns (ss_hot) | bank block | met |
+| OTA zero over pole, each section (project row) | 0.7 to 1.4 | 1.00 to 1.02 | 0.94 (ss_cold), 1.10 (ff_hot) | OTA block | met |
+| OTA margin to saturation (project row) | at least 100 mV | 113 mV | 105 mV (ff_cold) | OTA block | met |
 
-The OTA's own block bench (same run, biquad3's load) gives at tt a loaded DC
-gain of 62.0 dB, a unity-gain frequency of 724 MHz (563 MHz at ss_hot,
-943 MHz at ff_cold), 3.12 mA of supply current, and 19.2 nV/rtHz of input
-noise per side at 10 kHz (7.1 nV/rtHz without the coupling networks of the
-PMOS gates) and 2.6 nV/rtHz at 1 MHz. The open items and their reasons are
-listed in `signoff/pending`.
+"channel": biquad3 extracted, biquad1 and biquad2 on the schematic with the
+drawn section's wiring loads; "block": the leaf cell's schematic netlist in
+its block bench, the OTA with each section's own load at the trimmed code.
+The planted circuit fault (biquad2's C2 banks with code1 and code3 crossed)
+is caught by the ripple row (2.26 dB at tt), and the planted layout fault
+(the via2 from each C2 unit strap of biquad3 to its bit bus left out) by
+biquad3's LVS.
+
+Mismatch: biquad3's banks are simulated unit by unit (its extraction holds
+2,040 C1 units and 196 C2 units, each with its own mismatch draw), while the
+schematic banks of biquad1 and biquad2 take one draw for all the units of a
+bit. Over the ten samples at tt the trimmed edge spans 3.779 to 3.822 MHz
+and the ripple 0.531 to 0.711 dB; the differential output offset with no
+input spans -46.2 to +18.1 mV (standard deviation 18.3 mV, about 55 mV
+three-sigma), which has no row and no correction yet.
+
+The OTA's own block bench (same run) gives at tt, with biquad3's load, a
+loaded DC gain of 67.1 dB and a unity-gain frequency of 512 MHz (412 MHz at
+ss_hot, 653 MHz at ff_cold); each amplifier draws 3.08 mA, and its input
+noise is 18.7 nV/rtHz per side at 10 kHz (7.0 nV/rtHz without the coupling
+networks of the PMOS gates) and 2.6 nV/rtHz at 1 MHz. The crossed corners
+that the specification's ranges allow (slow and cold, fast and hot at 1.62
+V, passives against transistors) were run once outside CI with `make
+crossings`; the record is `doc/crossings.txt`, and its misses are listed in
+`signoff/pending`.
+
+The open items and their reasons are in `signoff/pending`, which CI prints.
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of this kind. The main job
-builds the netlists and runs the trimmed response at typical:
+Prerequisites, on a machine of this kind: GNU make, Tcl, ngspice 45,
+xschem, Magic 8.3, the `signoff` command, Python 3 with NumPy and pytest,
+and the SKY130 PDK under `PDK_ROOT` (default `/opt/pdk`). `.ci/run`
+installs make, Tcl, NumPy and pytest and checks for the rest.
+
+The project needs `signoff`, the sign-off command of this machine: it judges
+the benches, DRC and LVS against the locked limits. Only `SIGNOFF PASS` on
+the last line of its output is signed off. `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending` with its reason; CI passes on it.
+
+Two commands do all the set-up and the work. The main job builds the
+netlists and the drawn biquad3 and runs the trimmed response at typical:
 
     make response
 
@@ -86,31 +148,33 @@ The whole test, which CI runs through `.ci/run`:
 
     make check
 
-`make check` netlists the leaf cells from their xschem schematics, runs the
-trim tester's and the measurement scripts' tests, redraws the schematics into
-`build/schematic` and runs `signoff run` on every configuration in
-`signoff/`.
+`make check` netlists the leaf cells from their xschem sheets, draws and
+extracts biquad3, runs the tests of the trim tester, the measurement scripts
+and the section values, and runs `signoff run` on both configurations in
+`signoff/` (the channel, and the drawn biquad3). `make crossings` records the
+blocks' benches at the crossed corners in `doc/crossings.txt`, `make
+layout-png` redraws `doc/layout.png` (it needs the klayout module), and
+`make plots` redraws the datasheet's curves (it needs matplotlib).
 
-The project needs the `signoff` command, which judges the benches against the
-locked limits. Only `SIGNOFF PASS` on the last line of its output is signed
-off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`
-with its reason, and CI passes on it. It also needs ngspice 45, xschem,
-tclsh, Python 3 with NumPy and pytest, and the SKY130 PDK under `PDK_ROOT`.
-`make plots` redraws the datasheet's curves (it also needs matplotlib).
-
-The whole `.ci/run` (tests and sign-off) of that run took 2 min 30 s of wall
-time and 17.4 CPU minutes on a machine where `nproc` reports 8 cores; the
-sign-off's specification check took 132 s of it.
+`make check` from an empty `build/` on the working tree of commit ca3c0ac
+(the run whose figures are above, both configurations) took 24 min 35 s of
+wall time and 127.6 CPU minutes (7,589 s user, 66 s system), and its largest
+process held 1.12 GB (maximum resident set, `/usr/bin/time -v`). The machine
+reports 8 cores (`nproc`); nothing else heavy ran beside it, and the load
+average read 1.3 to 7.2 when sampled during the run. The channel's
+specification check took 1,078 s of it, and biquad3's DRC 191 s.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells `ota`, `bank`, `bias` (drawn by `tools/schematic/`) |
+| `xschem/` | leaf cells `ota`, `bank`, `bias`, drawn as schematics |
 | `spice/` | hierarchy: `biquad1`, `biquad2`, `biquad3`, `azulowpass` |
-| `benches/` | ngspice testbenches and the scripts that measure their waveforms |
+| `layout/` | `biquad3.tcl`, the Magic script that draws biquad3 and its OTA; `extract.tcl` |
+| `benches/` | ngspice testbenches, their bench includes and the scripts that measure their waveforms |
 | `tester/` | production trim tester `trim.py` and its tests |
-| `design/` | section values (`sections.py`) and their fit to the simulated channel |
-| `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | datasheet, design review, design notes |
-| `tests/` | tests of the measurement scripts, test cases, planted faults |
+| `design/` | section values (`sections.py`), their fit to the simulated channel, the crossed corners' configuration |
+| `tools/` | netlisting, the wiring loads from the extraction, the layout picture |
+| `signoff/` | sign-off configurations, locked limits, pending list |
+| `doc/` | datasheet, design review, design notes, crossings record, records of attempts |
+| `tests/` | tests of the measurement scripts and section values, test cases, planted faults |
