@@ -440,6 +440,11 @@ proc ota::island {plan} {
     return [mos_cell [dict get $device model] [dict get $device w] [dict get $device l] [dict get $plan dummies]]
 }
 
+# space between a part's diffusion and its dummy island
+proc ota::island_gap {info} {
+    return [expr {[dict get $info pitch] - 0.29}]
+}
+
 # one part, diffusion from x, gate straps below y; tie is the net of the
 # end dummies
 proc ota::draw_part {key name plan x y mirrored {order {}} {tie vss}} {
@@ -453,7 +458,7 @@ proc ota::draw_part {key name plan x y mirrored {order {}} {tie vss}} {
         set x [expr {$x + 0.6}]
     }
     set island [island $plan]
-    set gap [expr {[dict get $info pitch] - 0.29}]
+    set gap [island_gap $info]
     if {[llength $island]} {
         set outer $x
         set x [expr {$x + [dict get $island x2] - [dict get $island x1] + $gap}]
@@ -658,7 +663,7 @@ proc ota::part_size {name plan} {
     set width [expr {[dict get $info x2] - [dict get $info x1]}]
     set island [island $plan]
     if {[llength $island]} {
-        set width [expr {$width + 2 * ([dict get $island x2] - [dict get $island x1] + [dict get $info pitch] - 0.29)}]
+        set width [expr {$width + 2 * ([dict get $island x2] - [dict get $island x1] + [island_gap $info])}]
     }
     set bottom [dict get $info bottom]
     if {$fingers > 1 && [dict get $device l] < 0.26} {

@@ -3,7 +3,8 @@
 usage: layout_png.py GDS CELL PNG [WIDTH]
 
 Needs the klayout Python module. Only the layers a reader of the floor plan
-needs are shown: diffusion, poly, the five metals and the MIM capacitor.
+needs are shown: diffusion, poly, local interconnect, the five metals and the
+MIM capacitor.
 """
 
 import sys
