@@ -55,7 +55,8 @@ Review of the architecture
        of the 1 GHz that was budgeted, and the response rows hold at every
        corner with it.
      - ``ota`` block bench at every corner (f_t, loaded gain, zero-to-pole
-       ratio per section); ``sections`` bench (``biquad3_f0_layout``); ripple
+       ratio per section); ``sections`` bench (``biquad3_f0_layout``, biquad3
+       extracted over its schematic with the wiring estimate); ripple
        and edge rows at ss_hot.
    * - R4
      - serious
@@ -212,8 +213,8 @@ Review of the first landing and of the drawn core
        equal to it by signoff). The first extraction read 1.2% low at tt; with
        vss shields on the bit buses, trunks and row gaps the shift is -0.09 to
        -0.32% over the five corners (sign-off run of ca3c0ac).
-     - ``biquad3_f0_layout`` (extracted against schematic with those loads,
-       within 0.5% at every corner); ripple rows.
+     - ``biquad3_f0_layout`` (biquad3 extracted over its schematic carrying
+       the wiring estimate, within 0.5% at every corner); ripple rows.
    * - R19
      - moderate
      - Magic extracts every finger as its own device, which would make the

@@ -88,12 +88,12 @@ samples at tt, and the common-mode mismatch row over six at ss_cold.
 | function: 1 MHz over a 5.25 MHz blocker | at least 20 dB | 32.2 dB | 30.3 dB (ff_cold) | channel | met |
 | differential phase margin, trimmed code and codes 0, 31 | at least 45 deg | 57.4 deg | 54.5 deg (ss_cold) | channel | met |
 | common-mode phase margin, same codes | at least 45 deg | 78.0 deg | 75.2 deg (ss_cold) | channel | met |
-| start-up, common-mode error 10 us after the ramp, codes 0 and 31 | at most 50 mV | 3.7 mV | 5.6 mV (ff_hot) | channel | met |
+| start-up, common-mode error 10 us after a 10 us supply ramp, codes 0 and 31 | at most 50 mV | 3.7 mV | 5.6 mV (ff_hot) | channel | met at the five corners; see below |
 | model against transistors, edge | at most 3% | | | model | not built |
 | loop gain at DC (project row) | at least 40 dB | 46.3 dB | 44.7 dB (ss_hot) | channel | met |
 | loop gain of biquad3 at 3 MHz (project row) | at least 20 dB | 14.4 dB | 11.0 dB (ss_hot) | channel | open, out of reach after three attempts |
 | common-mode margin, six mismatch samples at ss_cold (project row) | at least 45 deg | | 46.1 deg (sample 6) | channel | met |
-| biquad3's f0, extracted over schematic (project row) | -0.5 to 0.5% | -0.20% | -0.32% (ss_cold) | biquad3 extracted against its schematic | met |
+| biquad3's f0, extracted over its schematic with the wiring estimate (project row) | -0.5 to 0.5% | -0.20% | -0.32% (ss_cold) | biquad3 extracted against its schematic carrying the wiring estimate | met |
 | vcm shift, 1 mA out / in (project rows) | at most 30 mV | 0.39 / 12.4 mV | 0.77 mV (ff_hot) / 14.1 mV (ss_hot) | bias block | met |
 | bank R_on C, C2 / C1 (project rows) | 0.1 / 2 ns | 0.054 / 0.37 ns | 0.087 / 0.58 ns (ss_hot) | bank block | met |
 | OTA zero over pole, each section (project row) | 0.7 to 1.4 | 1.00 to 1.02 | 0.94 (ss_cold), 1.10 (ff_hot) | OTA block | met |
@@ -102,6 +102,11 @@ samples at tt, and the common-mode mismatch row over six at ss_cold.
 "channel": biquad3 extracted, biquad1 and biquad2 on the schematic with the
 drawn section's wiring loads; "block": the leaf cell's schematic netlist in
 its block bench, the OTA with each section's own load at the trimmed code.
+
+The start-up row holds for the 10 us supply ramp of the start-up bench at
+the five corners only. At 1.62 V and -40 C with fast transistors, faster and
+slower ramps fail, the output common mode oscillating instead of settling.
+
 The planted circuit fault (biquad2's C2 banks with code1 and code3 crossed)
 is caught by the ripple row (2.26 dB at tt), and the planted layout fault
 (the via2 from each C2 unit strap of biquad3 to its bit bus left out) by
