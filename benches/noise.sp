@@ -16,7 +16,10 @@ vsigp srcp vcm dc 0 ac 1
 vsign srcn vcm dc 0
 
 .control
-noise v(outp, outn) vsigp dec 20 10k 3.8meg 1
+* a linear sweep of 10 kHz steps ends on 3.8 MHz exactly; ngspice integrates
+* only to a sweep's last point, and over a logarithmic one it read several
+* percent high near the edge, where the input-referred density is steepest
+noise v(outp, outn) vsigp lin 380 10k 3.8meg 1
 setplot noise2
 let noise_uvrms = inoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"
