@@ -34,7 +34,7 @@ Review of the architecture
        input noise is 18.7 nV/rtHz at 10 kHz at tt (``ota`` bench, sign-off run
        of ca3c0ac) per side, far above the 1.5 nV/rtHz that was budgeted,
        mostly the coupling networks' kT/C; the channel meets its noise row with
-       it (64.4 uVrms at ss_hot, same run).
+       it (84.3 uVrms at ss_hot, noise bench run of 1731840).
      - ``noise`` row at every corner (tt and ss_hot included). The noise bench
        prints its largest contributors by device.
    * - R2
@@ -283,3 +283,10 @@ Review of the first landing and of the drawn core
        times name the machine and its load.
      - The ``sections`` bench runs in every sign-off through
        ``biquad3_f0_layout``; ``.ci/run`` on a clean clone.
+   * - R26
+     - moderate
+     - The noise bench's logarithmic sweep ended at 3.548 MHz, so its integral
+       left out the band up to 3.8 MHz, where the input-referred density is
+       highest; figures read about a quarter low.
+     - A linear sweep of 10 kHz steps ending on 3.8 MHz.
+     - ``noise`` row at every corner.

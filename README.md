@@ -61,7 +61,9 @@ every MIM unit as its own device.
 
 Every figure below comes from one `signoff run signoff/azulowpass.toml` in
 the working tree of commit ca3c0ac (report in
-`build/signoff/azulowpass/report.json`). Channel rows are taken on biquad3's
+`build/signoff/azulowpass/report.json`), except the noise row, which comes
+from `signoff sim signoff/azulowpass.toml noise` at the five corners on
+commit 1731840, whose bench integrates up to 3.8 MHz. Channel rows are taken on biquad3's
 extraction with biquad1 and biquad2 on the schematic, after the trim with
 the code held; block rows (OTA, bank, bias) on the schematic leaf cells,
 with each section's own load. "Worst" is over the five corners (tt,
@@ -75,7 +77,7 @@ samples at tt, and the common-mode mismatch row over six at ss_cold.
 | ripple, DC to 3.0 MHz | at most 1.5 dB | 0.585 dB | 0.810 dB (ss_hot) | channel | met |
 | rejection at 5.25 MHz | at least 20 dB | 31.8 dB | 29.6 dB (ff_cold) | channel | met |
 | DC gain | 17 to 19 dB | 17.99 dB | 17.54 dB (ff_cold), 18.32 dB (ss_hot) | channel | met |
-| input noise, 10 kHz to 3.8 MHz | at most 100 uVrms | 47.9 uVrms | 64.4 uVrms (ss_hot) | channel | met |
+| input noise, 10 kHz to 3.8 MHz | at most 100 uVrms | 63.5 uVrms | 84.3 uVrms (ss_hot) | channel | met |
 | HD3, 1 MHz, 1.0 Vppd, 1.62 V | at most -50 dBc | -62.2 dBc | -52.5 dBc (ss_cold) | channel | met |
 | HD3 (stretch) | at most -60 dBc | -62.2 dBc | -52.5 dBc (ss_cold) | channel | missed at ss_cold, ss_hot, ff_cold |
 | power | at most 25 mW (tt) | 17.4 mW | | channel | met |
