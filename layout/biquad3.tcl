@@ -32,10 +32,10 @@ namespace eval ota {
         MN0   nfet_01v8_lvt   650    0.5   65   sn    ibias vss
         MNE   nfet_01v8_lvt   3      0.5   1    se    ibias vss
         MNP1  nfet_01v8_lvt   10     0.5   1    pb    ibias vss
-        MNP2  nfet_01v8_lvt   10     0.5   1    vbp   ibias vss
+        MNP2  nfet_01v8_lvt   40     0.5   4    vbp   ibias vss
         MNP3  nfet_01v8_lvt   10     0.5   1    vcp   ibias vss
         MPB   pfet_01v8       8      0.25  1    pb    pb    vdd
-        MPV   pfet_01v8       14.7   0.5   3    vpv   vpv   vdd
+        MPV   pfet_01v8       58.8   0.5   12   vpv   vpv   vdd
         MPM7  pfet_01v8       8      0.25  1    vcn   pb    vdd
         MNCR  nfet_01v8_lvt   4.1    0.3   1    vnx   vnx   sn
         MPCR  pfet_01v8_lvt   7.8    0.35  2    vpx   vpx   sp
@@ -55,10 +55,10 @@ namespace eval ota {
         MP4   pfet_01v8       520    0.25  104  sp    cmo   vdd
         MPSR  pfet_01v8       8      0.25  1    vst   pb    vdd
         MNSR  nfet_01v8_lvt   10     0.3   1    vst   vst   ssr
-        MNSA  nfet_01v8_lvt   100    0.3   20   dna   vst   sn
-        MNSB  nfet_01v8_lvt   100    0.3   20   dnb   vst   sn
-        MPSA  pfet_01v8       85     0.5   17   dpa   vtap  sp
-        MPSB  pfet_01v8       85     0.5   17   dpb   vtap  sp
+        MNSA  nfet_01v8_lvt   200    0.3   40   dna   vst   sn
+        MNSB  nfet_01v8_lvt   200    0.3   40   dnb   vst   sn
+        MPSA  pfet_01v8       340    0.5   68   dpa   vtap  sp
+        MPSB  pfet_01v8       340    0.5   68   dpb   vtap  sp
         MP5A  pfet_01v8       300    0.2   60   outp  o1a   vdd
         MP5B  pfet_01v8       300    0.2   60   outn  o1b   vdd
         MN6A  nfet_01v8_lvt   75     0.25  15   outp  g6a   vss
@@ -85,8 +85,8 @@ namespace eval ota {
 
     # res_high_po: name W L segments end end
     variable res {
-        RVA   0.35  7.08    1  vtap vpv
-        RVB   0.35  4.32    1  vbp  vtap
+        RVA   1.41  7.49    1  vtap vpv
+        RVB   1.41  4.50    1  vbp  vtap
         RCN   0.35  10.73   1  vnx  vcn
         RCP   0.35  9.57    1  vcp  vpx
         RBT   1.41  18.81   1  vss  sbb
@@ -129,22 +129,22 @@ namespace eval ota {
             left {{MP5A:30 MP5A:30} {MPJA:50 MPJA:50}}
             centre {{MP4:52 MP4:52}}}
         p2 {well sp gap 8 supply {sp top}
-            left {{MPCA:48 MPCA:48} {MPSA:17 MPCR:1}}
+            left {{MPCA:48 MPCA:48 MPCR:1} {MPSA:17 MPSA:17 MPSA:17 MPSA:17}}
             centre {{cc:MP3}}}
         n1 {well vss gap 5 supply {sn bottom}
             outer_left {{MNCR:1}}
-            left {{MNCA:19 MNCA:19} {MNSA:10 MNSA:10}}
+            left {{MNCA:19 MNCA:19} {MNSA:10 MNSA:10 MNSA:10 MNSA:10}}
             centre {{cc:MN1}}}
         n2 {well vss gap 12 supply {vss bottom sn top}
             left {{MND6A:1} {MN6A:8 MN6A:7}}
             centre {{MN0:33 MN0:32}}}
         n3 {well vss gap 16 supply {vss top}
-            outer_left {{MNB:1} {MNP1:1} {MNP2:1} {MNP3:1} {MNE:1}}
+            outer_left {{MNB:1} {MNP1:1} {MNP2:4} {MNP3:1} {MNE:1}}
             left {{MBB:1} {MNRM:3} {MNR:1} {MNEA:1}}
             centre {}
             outer_right {{MBA:1} {MNSR:1}}}
         p0 {well vdd gap 12 supply {vdd bottom}
-            outer_left {{MPV:3} {MPB:1} {MPM7:1} {MPSR:1}}
+            outer_left {{MPV:4 MPV:4 MPV:4} {MPB:1} {MPM7:1} {MPSR:1}}
             left {{MPG:10 MPD:5} {MP5RA:3} {MPEA:2} {MPT6A:2} {MPXA:4}}
             centre {}
             wells {MPXA sxa MPXB sxb}
@@ -1737,8 +1737,8 @@ proc ota::route_outputs {} {
 proc ota::route_first {} {
     mirror {
         set x [expr {([xof [pt MNCA dna 0 r]] + [xof [pt MNSA dna 0 l]]) / 2}]
-        set points [list [pt MNCA dna 0 r] [pt MNCA dna 1 r] [pt MNSA dna 0 l] \
-            [pt MNSA dna 1 l] [pt MN1 dna 0 l] [pt MN1 dna 1 l]]
+        set points [list [pt MNCA dna 0 r] [pt MNCA dna 1 r] [pt MNSA dna 0 l] [pt MNSA dna 1 l] \
+            [pt MNSA dna 2 l] [pt MNSA dna 3 l] [pt MN1 dna 0 l] [pt MN1 dna 1 l]]
         set ys [lmap point $points {yof $point}]
         spine dna $x [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
         foreach point $points {
@@ -1746,8 +1746,8 @@ proc ota::route_first {} {
         }
 
         set x [expr {([xof [pt MPSA dpa 0 r]] + [xof [pt MP3 dpa b0 l]]) / 2}]
-        set points [list [pt MPSA dpa 0 r] [pt MP3 dpa b0 l] [pt MP3 dpa b1 l] \
-            [pt MPCA dpa 0 r] [pt MPCA dpa 1 r]]
+        set points [list [pt MPSA dpa 0 r] [pt MPSA dpa 1 r] [pt MPSA dpa 2 r] [pt MPSA dpa 3 r] \
+            [pt MP3 dpa b0 l] [pt MP3 dpa b1 l] [pt MPCA dpa 0 r] [pt MPCA dpa 1 r]]
         set ys [lmap point $points {yof $point}]
         spine dpa $x [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys]
         foreach point $points {
@@ -1834,7 +1834,8 @@ proc ota::route_bias {} {
         drop vpx [pt MPCR vpx b0 c b] [chan p2 7]
     }
     set x [lane p0 11]
-    trunk vpx [chan p2 7] $x [expr {-[xof [pt MPCR vpx b0 c b]]}]
+    set end [expr {-[xof [pt MPCR vpx b0 c b]]}]
+    trunk vpx [chan p2 7] [expr {min($x, -$end)}] $end
     riser vpx $x [chan p2 7] [chan n2 2]
     comb vpx [chan n2 2] [list [pt RCP vpx 0 c]] $x
 
@@ -1857,6 +1858,10 @@ proc ota::route_bias {} {
     comb vnx [chan n3 4] [list [pt RCN vnx 0 c]] $x
 
     mirror {
+        set x [xof [pt MPSA vtap g0 0.25]]
+        foreach index {1 2 3} {
+            stack vtap $x [yof [pt MPSA vtap g$index]] 1 3
+        }
         drop vtap [pt MPSA vtap g0 0.25] [chan p2 3]
     }
     set x [lane p0 7]
@@ -1866,7 +1871,13 @@ proc ota::route_bias {} {
     comb vtap [chan n2 6] [list [pt RVB vtap 0 c]] $x
     comb vtap [chan n3 6] [list [pt RVA vtap 0 c]] $x
 
-    comb vpv [chan n2 13] [list [pt MPV vpv b0 r t] [pt RVA vpv 0 c]]
+    # the diode's gates join its drain drop, because an even finger count
+    # leaves no drain stripe at either end of a gate strap
+    set points [lmap index {0 1 2} {pt MPV vpv b$index r t}]
+    foreach index {0 1 2} {
+        stack vpv [xof [lindex $points 0]] [yof [pt MPV vpv g$index]] 1 3
+    }
+    comb vpv [chan n2 13] [concat $points [list [pt RVA vpv 0 c]]]
 
     # steering reference
     set x [lane n1 0]
@@ -1874,8 +1885,10 @@ proc ota::route_bias {} {
     riser vst $x [chan n3 2] [chan p2 6]
     mirror {
         set x [xof [pt MNSA vst g0 0.8]]
-        stack vst $x [yof [pt MNSA vst g1]] 1 3
-        spine vst $x [yof [pt MNSA vst g1]] [yof [pt MNSA vst g0]]
+        foreach index {1 2 3} {
+            stack vst $x [yof [pt MNSA vst g$index]] 1 3
+        }
+        spine vst $x [yof [pt MNSA vst g3]] [yof [pt MNSA vst g0]]
         drop vst [pt MNSA vst g0 0.8] [chan p2 6]
     }
     trunk vst [chan p2 6] [lane n1 0] [expr {-[xof [pt MNSA vst g0 0.8]]}]
@@ -2018,7 +2031,7 @@ proc ota::route_io {} {
     set yc [expr {[lindex $places(RSA) 1] - 1.2}]
     set ys [expr {$yc - 0.85}]
     set yn [expr {$yc - 1.7}]
-    set xc [expr {[lindex $places(CAB) 2] + 3.0}]
+    set xc [expr {([lindex $places(RSA) 2] + [lindex $places(CSB) 0]) / 2}]
     comb cms [chan n2 11] [list [pt MNEA cms g0 c]] [lane_right p0 1]
     riser cms [lane_right p0 1] [chan n2 11] [chan p0 7]
     trunk cms [chan p0 7] [lane_right p0 1] $xc

@@ -16,10 +16,10 @@ T {cascode, L 0.3 for gain, 0.1 V margin cold} -350 -370 0 1 0.2 0.2 {}
 T {cascode, L 0.3 for gain, 0.1 V margin cold} 350 -370 0 0 0.2 0.2 {}
 T {0.6 mA, gm/Id 14} -350 -210 0 1 0.2 0.2 {}
 T {0.6 mA, gm/Id 14} 350 -210 0 0 0.2 0.2 {}
-T {on above vtap} -670 -710 0 0 0.2 0.2 {}
-T {on above vtap} 670 -710 0 1 0.2 0.2 {}
-T {on below sn 0.1 V} -670 -210 0 0 0.2 0.2 {}
-T {on below sn 0.1 V} 670 -210 0 1 0.2 0.2 {}
+T {as MP3: whole tail above vtap} -670 -710 0 0 0.2 0.2 {}
+T {as MP3: whole tail above vtap} 670 -710 0 1 0.2 0.2 {}
+T {as MN1: whole tail, sn 0.1 V} -670 -210 0 0 0.2 0.2 {}
+T {as MN1: whole tail, sn 0.1 V} 670 -210 0 1 0.2 0.2 {}
 T {65x MNB: 1.3 mA tail} 10 -50 0 0 0.2 0.2 {}
 T {direct pull-up into o1} -830 -550 0 0 0.2 0.2 {}
 T {direct pull-up into o1} 830 -550 0 1 0.2 0.2 {}
@@ -243,9 +243,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -740 0 0 {name=MPSA
-W=85
+W=340
 L=0.5
-nf=17
+nf=68
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -256,9 +256,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -240 0 0 {name=MNSA
-W=100
+W=200
 L=0.3
-nf=20
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -321,9 +321,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -740 0 1 {name=MPSB
-W=85
+W=340
 L=0.5
-nf=17
+nf=68
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -334,9 +334,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -240 0 1 {name=MNSB
-W=100
+W=200
 L=0.3
-nf=20
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -570,10 +570,10 @@ T {constant gm} -2100 -1080 0 0 0.3 0.3 {}
 T {ibias diode, 20 uA} -3630 -130 0 0 0.2 0.2 {}
 T {pb diode, 20 uA} -3390 -870 0 0 0.2 0.2 {}
 T {20 uA for pb} -3390 -130 0 0 0.2 0.2 {}
-T {pair density replica} -3150 -870 0 0 0.2 0.2 {}
-T {7.5 k: tail 0.27 V} -3140 -750 0 0 0.2 0.2 {}
-T {5 k: vtap 0.1 V above vbp} -3140 -630 0 0 0.2 0.2 {}
-T {20 uA for vbp} -3150 -130 0 0 0.2 0.2 {}
+T {pair density replica, 80 uA} -3150 -870 0 0 0.2 0.2 {}
+T {2 k: tail 0.27 V} -3140 -750 0 0 0.2 0.2 {}
+T {1.3 k: vtap 0.1 V above vbp} -3140 -630 0 0 0.2 0.2 {}
+T {80 uA: vtap stiff against gate current} -3150 -130 0 0 0.2 0.2 {}
 T {5 pF: vbp steady} -3020 -360 0 0 0.2 0.2 {}
 T {cascode replica} -2870 -710 0 0 0.2 0.2 {}
 T {9.75 k: pair Vds 0.2 V} -2860 -590 0 0 0.2 0.2 {}
@@ -726,9 +726,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -3180 -900 0 0 {name=MPV
-W=14.7
+W=58.8
 L=0.5
-nf=3
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -739,14 +739,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} -3160 -780 0 0 {name=RVA
-W=0.35
-L=7.08
+W=1.41
+L=7.49
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} -3160 -660 0 0 {name=RVB
-W=0.35
-L=4.32
+W=1.41
+L=4.50
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -757,9 +757,9 @@ L=49.81
 MF=1
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -3180 -160 0 0 {name=MNP2
-W=10
+W=40
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
