@@ -7,7 +7,7 @@
 * wiring (stability bench), the resistor places the zero on the output pole
 * (ota bench)
 .param biquad1_wm = 47.5
-.param biquad1_lz = 0.785
+.param biquad1_lz = 0.80
 
 .subckt biquad1 inp inn outp outn otap otan code0 code1 code2 code3 code4 vcm ibias vdd vss
 xnetwork inp inn outp outn gp gn code0 code1 code2 code3 code4 vdd vss biquad1_network
