@@ -52,6 +52,11 @@ The mixer must take its input common mode from vcm. The OTAs hold their
 output common mode to vcm, so no DC current flows in the input network once
 the channel is running.
 
+After a supply ramp to 1.62 V of 100 ns to 100 us, or of 10 us to 1.62,
+1.8 or 1.98 V, every section's output common mode lies within 50 mV
+of vcm 10 us after the ramp ends, and it returns there after a full-scale
+tone; the results table of the README gives the corners, samples and runs.
+
 Trim procedure
 --------------
 
@@ -71,7 +76,7 @@ differentially:
 
 ``tester/trim.py`` is the production tester; ``tester/README.rst`` gives its
 use and exit codes. A step moves the edge by about 2.3% (3% near code 4). In
-the sign-off run of ca3c0ac (biquad3 extracted, biquad1 and biquad2 on the
+the sign-off run of ea22c28 (biquad3 extracted, biquad1 and biquad2 on the
 schematic) the trim kept code 12 at tt, 3 at the ss corners and 26 at the ff
 corners.
 
@@ -102,5 +107,5 @@ Layout
 biquad3 drawn in Magic (``layout/biquad3.tcl``): 1894.8 by 822.8 um
 (1.559 mm^2), the two C1 half banks either side of the amplifier, the C2
 banks and the resistor row below it. DRC is clean and LVS matches (sign-off
-run of ca3c0ac); every channel figure is taken on its extraction. The
+run of ea22c28); every channel figure is taken on its extraction. The
 picture is written by ``make layout-png``.

@@ -177,7 +177,9 @@ Zero above the pole after the om capacitor
    1.62 V, 85 C), a span of 1.96 against the window's 2.0, so its resistor
    went to 0.785 um to centre it: 0.716 to 1.398 at the crossings and 0.94
    to 1.10 at the five corners (``ota`` bench runs of the crossings and of
-   the corners).
+   the corners). The wider steering pairs (second common-mode state, below)
+   took it to 1.405 at ff with the passives low, and the resistor went to
+   0.80 um: 0.712 to 1.383 at the crossings (``ota`` bench, on 490497e).
 
 Loop gain at 3 MHz
    Biquad3's loop gain at 3 MHz stays 13 to 19 dB against the project's 20 dB
@@ -192,6 +194,39 @@ Sense resistors below twenty times R2
    Biquad1's feedback resistor rose to 3.46 kohm when its C1 went to an even
    LSB, which left the 60 kohm sense resistors at 17 times R2. They are now
    72 kohm.
+
+Second common-mode state at 1.62 V
+   At 1.62 V the channel had a second state beside its operating point, a
+   rail-to-rail common-mode oscillation near 2.9 MHz. Supply ramps of 100 ns
+   and 1 us reached it at ff_cold, the same ramps on one of six mismatch
+   samples at tt, and a full-scale 1 MHz tone on samples at -40 C, where one
+   sample at each of tt and ss_cold stayed in it after the tone (``ramps``
+   and ``recovery`` benches, biquad3 extracted, run of 8df0b0e). The output
+   common mode returns to the amplifier's inputs through C2 and R2, and the
+   coupled pfet gates follow it. With the gates pulled up, sp rose to within
+   a few tens of mV of vdd, MP4 left saturation and the first stage lost
+   pull-up current, which the replica loop replaced only in part through
+   MPJA and MPJB, so o1 fell and the outputs rose further. The pfet steering
+   pair that should carry the tail past its pair was a quarter of MP3's
+   width, and its level vtap rose with the gate current through RBA and RBB.
+   With e1 and the pfet gates held at their operating levels and one common
+   mode applied to inputs and outputs, as C2 couples them at high frequency,
+   the amplifier's common-mode current fell with a rising common mode over
+   part of the range, so it had a second stable level near 1.45 V (a one-off
+   DC sweep of the amplifier alone on the schematic, ff_cold at 1.62 V). The
+   ``cmcurve`` bench, which takes that current's least slope, read -2.17 to
+   -0.83 mS on that amplifier at tt, ss_cold and ff_cold at 1.62 and 1.98 V
+   (schematic). MPSA and MPSB are now as wide as MP3, MNSA and MNSB as wide
+   as MN1, and vtap and vbp come from an 80 uA leg (MPV, MNP2, RVA and RVB
+   scaled by four). The least slope is now 0.42 to 0.92 mS at the five
+   corners at 1.62 and 1.98 V, and the ramps and recovery benches find no
+   second state (sign-off run of ea22c28). The pfet steering pair now
+   carries part of the tail at the operating point, and the amplifier's
+   unity-gain frequency with biquad3's load fell from 512 to 493 MHz at tt
+   and from 412 to 389 MHz at ss_hot (``ota`` bench, same run). Because that
+   share also sets sp, the margin to saturation of biquad2's pfet cascode at
+   the crossing of fast transistors with the passives high, 1.62 V and 85 C,
+   a listed miss, fell from 7.8 to 4.2 mV (``make crossings`` on 490497e).
 
 Bias cell
 ---------
@@ -261,9 +296,9 @@ Bit nets coupled to the switched plate
    and 0.2 pF per C1 half, and the shift to -0.20% at tt, -0.25% at ss_hot
    and -0.15% at ff_cold (``sections`` bench, one run a corner). With the
    amplifier changes that followed it is -0.09 to -0.32% over the five
-   corners (sign-off run of ca3c0ac). Most of what remains comes from the
-   amplifier's inner wiring, which the schematic sections carry as
-   capacitance to ground.
+   corners (sign-off runs of ca3c0ac and ea22c28). Most of what remains
+   comes from the amplifier's inner wiring, which the schematic sections
+   carry as capacitance to ground.
 
 Wiring on the common-mode actuator node
    With the section drawn, about 80 fF of wiring on the amplifier's om node
@@ -282,7 +317,7 @@ Output wiring against the differential margin
    (``stability`` bench, CI run of 22e53fe). The Miller capacitor is now a
    parameter of the amplifier set in each section (4.5, 3.5 and 3.0 pF),
    with the Miller resistor retuned for the zero; the differential margin
-   is now 54.5 degrees worst, at ss_cold (sign-off run of ca3c0ac).
+   is now 54.8 degrees worst, at ss_cold (sign-off run of ea22c28).
 
 Larger capacitors in the amplifier's floor plan
    A 1 pF CAA drawn square widened the first band past the amplifier's
@@ -310,6 +345,16 @@ Input pair dummies on signal nets
    pitch out from the pair, with every terminal on vss (nfet) or sp (pfet).
    Magic still gives each group its supply node's whole area, a junction
    with no voltage across it.
+
+Wider steering parts against fixed lanes
+   Spreading the wider steering pairs and the vbp diode along their rows
+   moved the riser lanes beside them into fixed spines (nb6a met the o1a
+   spine), and a wider p2 row would have pushed the gpa and gpb lanes into
+   CMA. The added fingers are stacked as further parts of 17 (MPSA), 10
+   (MNSA) and 4 (MPV) fingers, which makes the amplifier 31.6 um taller and
+   2.1 um wider a side, and MPCR moved under the MPCA block. LVS then found
+   vpx open, because its trunk still ended where MPCR had been; it now
+   reaches the moved device.
 
 Testbenches
 -----------

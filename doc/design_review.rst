@@ -31,10 +31,10 @@ Review of the architecture
        against 100 uVrms.
      - Impedance level lowered (R 330 ohm to 3.5 kohm, about 2.3 nF of MIM),
        all the gain in biquad1, PMOS coupling capacitors of 10 pF. The OTA's
-       input noise is 18.7 nV/rtHz at 10 kHz at tt (``ota`` bench, sign-off run
-       of ca3c0ac) per side, far above the 1.5 nV/rtHz that was budgeted,
+       input noise is 17.2 nV/rtHz at 10 kHz at tt (``ota`` bench, sign-off run
+       of ea22c28) per side, far above the 1.5 nV/rtHz that was budgeted,
        mostly the coupling networks' kT/C; the channel meets its noise row with
-       it (84.3 uVrms at ss_hot, noise bench run of 1731840).
+       it (85.2 uVrms at ss_hot, same run).
      - ``noise`` row at every corner (tt and ss_hot included). The noise bench
        prints its largest contributors by device.
    * - R2
@@ -51,7 +51,7 @@ Review of the architecture
      - Finite OTA gain and bandwidth shift biquad3's f0 far more than the
        others', and one shared code cannot realign them.
      - Section values pre-distorted for the OTA measured at tt. The OTA reaches
-       412 MHz (sign-off run of ca3c0ac) at ss_hot with biquad3's load, short
+       389 MHz (sign-off run of ea22c28) at ss_hot with biquad3's load, short
        of the 1 GHz that was budgeted, and the response rows hold at every
        corner with it.
      - ``ota`` block bench at every corner (f_t, loaded gain, zero-to-pole
@@ -107,8 +107,8 @@ Review of the architecture
      - The OTA has a real dominant pole (Miller capacitor across the second
        stage) and the second stage's left-half-plane zero is placed on the
        remaining pole. Biquad3's loop gain at 3 MHz stays below the project's
-       20 dB row (11.0 dB at ss_hot to 17.4 dB at ff_cold, sign-off run of
-       ca3c0ac); after three recorded attempts (``doc/attempts/``) the row
+       20 dB row (10.6 dB at ss_hot to 17.2 dB at ff_cold, sign-off run of
+       ea22c28); after three recorded attempts (``doc/attempts/``) the row
        stands out of reach.
      - The project's own ``loop_gain_dc`` and ``loop_gain_3mhz`` rows
        (``stability`` bench); ``loop_gain_3mhz`` is in ``signoff/pending``.
@@ -167,18 +167,19 @@ Review of the first landing and of the drawn core
      - The circuit fault crosses code1 and code3 of biquad2's C2 banks (125 to
        107 units at code 13); the layout fault is a patch to the layout script
        that leaves out the via2 from each C2 unit strap to its bit bus.
-     - Both ``[[fault]]`` entries, caught in CI (ripple 2.26 dB at tt in the
-       channel's run; LVS in biquad3's run; sign-off run of ca3c0ac).
+     - Both ``[[fault]]`` entries, caught in CI (ripple 2.30 dB at tt in the
+       channel's run; LVS in biquad3's run; sign-off run of ea22c28).
    * - R15
      - serious
      - With biquad1's load the zero sat at 0.48 to 0.54 of the output pole; the
        row judged biquad3's load only, on a load about 10% stale.
-     - The Miller resistor's length is a parameter set in each biquad (0.785,
+     - The Miller resistor's length is a parameter set in each biquad (0.80,
        0.90 and 2.09 um); the OTA bench builds each fixture from the biquad
        netlists' own networks at the trimmed code, and
        ``tests/test_sections.py`` holds the netlists to ``design/sections.py``.
-     - ``ota_zero_pole``, every section at every corner (0.94 to 1.10 in the
-       sign-off run of ca3c0ac; 0.72 to 1.40 at the crossed corners).
+     - ``ota_zero_pole``, every section at every corner (0.95 to 1.11 in the
+       sign-off run of 490497e; 0.71 to 1.38 at the crossed corners,
+       ``make crossings`` on 490497e).
    * - R16
      - moderate
      - Every C1 bank had its bottom plates on one A node and its switch
@@ -194,9 +195,10 @@ Review of the first landing and of the drawn core
        wider output pfet give every signal-path device at least 100 mV at the
        five corners. At the crossed corners where the passives go against the
        transistors the level shifts, a fixed bench current times a res_high_po,
-       move by about 15% and the margin falls to 7.8 mV (biquad2's pfet
-       cascode, ff with the passives high, 1.62 V, 85 C) and 69 mV (biquad1's
-       nfet pair, ss with the passives low, 1.62 V, -40 C). After three
+       move by about 15% and the margin falls to 4.2 mV (biquad2's pfet
+       cascode, ff with the passives high, 1.62 V, 85 C; 7.8 mV before the
+       steering pairs of R27) and 69 mV (biquad1's nfet pair, ss with the
+       passives low, 1.62 V, -40 C). After three
        recorded attempts (``doc/attempts/``) that miss stands in
        ``signoff/pending``; a level that holds there needs a bias current
        referred to a res_high_po.
@@ -212,7 +214,7 @@ Review of the first landing and of the drawn core
        (``benches/layout_loads.inc``, written from the extraction and held
        equal to it by signoff). The first extraction read 1.2% low at tt; with
        vss shields on the bit buses, trunks and row gaps the shift is -0.09 to
-       -0.32% over the five corners (sign-off run of ca3c0ac).
+       -0.32% over the five corners (sign-off run of ea22c28).
      - ``biquad3_f0_layout`` (biquad3 extracted over its schematic carrying
        the wiring estimate, within 0.5% at every corner); ripple rows.
    * - R19
@@ -227,13 +229,13 @@ Review of the first landing and of the drawn core
      - moderate
      - Crossed corners: biquad1's DC loop gain was 36 dB at ff with the
        passives high, 1.62 V and 85 C.
-     - Mended by the cascode and output-stage changes (42.1 dB at ff with the
-       passives high, 1.62 V and 85 C, ``make crossings`` on ca3c0ac). In the
+     - Mended by the cascode and output-stage changes (42.0 dB at ff with the
+       passives high, 1.62 V and 85 C, ``make crossings`` on 490497e). In the
        same record every channel row holds at the crossings (gain 17.50 dB
-       worst, at ss with the passives low, 1.62 V and -40 C; HD3 -52.5 dBc
+       worst, at ss with the passives low, 1.62 V and -40 C; HD3 -51.8 dBc
        worst); biquad1's Miller resistor centres the zero-to-pole ratio over
-       them (0.72 to 1.40). The amplifier's margin to saturation (7.8 mV worst)
-       and biquad3's loop gain at 3 MHz (11.5 dB worst) miss there. The
+       them (0.71 to 1.38). The amplifier's margin to saturation (4.2 mV worst)
+       and biquad3's loop gain at 3 MHz (11.1 dB worst) miss there. The
        crossings are run once outside CI (``make crossings``, recorded in
        ``doc/crossings.txt``); the locked corners stay.
      - ``doc/crossings.txt``; its misses, each with three recorded attempts,
@@ -251,15 +253,15 @@ Review of the first landing and of the drawn core
        crosses once near 1 to 2 MHz; the network's own positive common-mode
        path stays below -5 dB.
      - The project's ``stability_cm_mismatch`` row (six samples at ss_cold,
-       46.1 deg worst, sample 6, sign-off run of ca3c0ac).
+       58.6 deg worst, sample 2, sign-off run of ea22c28).
    * - R23
      - minor
      - Output offset: biquad1 dominates, about 31 mV 3-sigma differential at
        tt, with no row.
      - Stated with its run; DC-offset correction is later work.
      - The ``response`` bench prints the differential output offset with no
-       input; its ten mismatch samples at tt give -46.2 to +18.1 mV, standard
-       deviation 18.3 mV (sign-off run of ca3c0ac).
+       input; its ten mismatch samples at tt give -10.2 to +26.3 mV, standard
+       deviation 11.2 mV (sign-off run of ea22c28).
    * - R24
      - moderate
      - The xschem sheets of ota, bank and bias were labelled netlists written
@@ -290,3 +292,11 @@ Review of the first landing and of the drawn core
        highest; figures read about a quarter low.
      - A linear sweep of 10 kHz steps ending on 3.8 MHz.
      - ``noise`` row at every corner.
+   * - R27
+     - serious
+     - At 1.62 V a rail-to-rail common-mode oscillation was a second state,
+       reached by fast and slow supply ramps and by full-scale tones on
+       mismatch samples.
+     - Steering pairs as wide as the input pairs, their level from an 80 uA
+       leg.
+     - ``startup_ramps``, ``cm_recovery`` and ``cm_restoring`` rows.
