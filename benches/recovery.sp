@@ -35,27 +35,15 @@ meas tran swing pp output from=6u to=8u
 let tone_db = 20 * log10(swing / 1.0)
 echo "tone_error_db = $&tone_db"
 
-let error1 = (v(xdut.s1p) + v(xdut.s1n)) / 2 - v(vcm)
-let error2 = (v(xdut.s2p) + v(xdut.s2n)) / 2 - v(vcm)
-let error3 = (v(outp) + v(outn)) / 2 - v(vcm)
+let error1 = abs((v(xdut.s1p) + v(xdut.s1n)) / 2 - v(vcm))
+let error2 = abs((v(xdut.s2p) + v(xdut.s2n)) / 2 - v(vcm))
+let error3 = abs((v(outp) + v(outn)) / 2 - v(vcm))
 meas tran high1 max error1 from=19u to=20u
-meas tran low1 min error1 from=19u to=20u
 meas tran high2 max error2 from=19u to=20u
-meas tran low2 min error2 from=19u to=20u
 meas tran high3 max error3 from=19u to=20u
-meas tran low3 min error3 from=19u to=20u
-let worst1 = 1e3 * abs(high1)
-if abs(low1) > abs(high1)
-  let worst1 = 1e3 * abs(low1)
-end
-let worst2 = 1e3 * abs(high2)
-if abs(low2) > abs(high2)
-  let worst2 = 1e3 * abs(low2)
-end
-let worst3 = 1e3 * abs(high3)
-if abs(low3) > abs(high3)
-  let worst3 = 1e3 * abs(low3)
-end
+let worst1 = 1e3 * high1
+let worst2 = 1e3 * high2
+let worst3 = 1e3 * high3
 echo "cm_error_mv = $&worst1"
 echo "cm_error_mv = $&worst2"
 echo "cm_error_mv = $&worst3"
